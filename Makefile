@@ -1,0 +1,60 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY_TT := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_VERILOG := $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
+PYTHON ?= python3
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all netlist logic logic-bench test sim check clean
+all: netlist logic
+
+netlist: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so its log is searched for errors
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice build/log
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/spice --tcl 'set top_is_subckt 1' $< > build/log/$*.xschem.log 2>&1
+	@! grep -i -E 'error|not found|cannot' build/log/$*.xschem.log
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+logic: build/spice/ctrl.spice build/logic/ctrl.v build/spice/boost_loop.spice
+
+# the loop bench breaks FB between the divider and the amplifier for its injection
+build/spice/boost_loop.spice: top/boost.spice
+	@mkdir -p build/spice
+	sed -e 's/^\.subckt boost \(.*\)$$/.subckt boost_loop \1 FB FB_EA/' \
+	    -e 's/^xea VDD VSS FB REFSS/xea VDD VSS FB_EA REFSS/' \
+	    -e 's/^\.ends boost$$/.ends boost_loop/' $< > $@
+	@grep -q '^xea VDD VSS FB_EA REFSS' $@ && grep -q '^.subckt boost_loop .* FB FB_EA$$' $@
+
+build/logic/ctrl.json build/logic/ctrl.v: rtl/ctrl.sv rtl/synth.ys
+	@mkdir -p build/logic
+	sed 's#{{LIBERTY}}#$(LIBERTY_TT)#g' rtl/synth.ys > build/logic/synth.ys
+	yosys -q -s build/logic/synth.ys -l build/logic/synth.log
+
+build/spice/ctrl.spice: build/logic/ctrl.json scripts/logic_spice.py
+	@mkdir -p build/spice
+	$(PYTHON) scripts/logic_spice.py build/logic/ctrl.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+
+# the bench prints its own failure count, once on the RTL and once on the gates
+logic-bench: build/logic/ctrl.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/rtl_tb.vvp -s ctrl_tb $(KIT_VERILOG) rtl/ctrl.sv tests/logic/ctrl_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/gate_tb.vvp -s ctrl_tb $(KIT_VERILOG) build/logic/ctrl.v tests/logic/ctrl_tb.sv
+	vvp -n build/logic/rtl_tb.vvp | grep -v finish
+	vvp -n build/logic/gate_tb.vvp | grep -v finish
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+sim: all
+	signoff sim signoff/boost.toml regulate --corner tt
+
+check: test
+	signoff run signoff/boost.toml
+
+clean:
+	rm -rf build

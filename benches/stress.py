@@ -1,0 +1,168 @@
+"""Largest voltage across any two terminals of every 1.8 V device of the macro."""
+
+import itertools
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
+
+LOW_VOLTAGE_MODELS = {
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt",
+    "sky130_fd_pr__special_nfet_01v8", "sky130_fd_pr__special_pfet_01v8_hvt",
+}
+GROUND = {"0", "gnd"}
+
+# wake from the PD state, steady state, load step, PD entry and a supply ramp-down in PD
+SCENARIO = """.param t_wake = 1u t_step = 10u t_sleep = 13u t_supply = 14u dvdd = 0 t_fall = 15u
+.param trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1 iload = 1u iload_step = 5u
+"""
+STOP = "18u"
+PHASES = [("pd", 0.0, 1e-6), ("wake", 1e-6, 8e-6), ("steady", 8e-6, 10e-6),
+          ("load_step", 10e-6, 13e-6), ("pd_entry", 13e-6, 15e-6), ("ramp_down", 15e-6, 18e-6)]
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def parse_subcircuits(texts):
+    subcircuits = {}
+    current = None
+    for text in texts:
+        for line in logical_lines(text):
+            fields = line.lower().split()
+            if fields[0] == ".subckt":
+                ports = [f for f in fields[2:] if "=" not in f]
+                current = {"ports": ports, "instances": []}
+                subcircuits[fields[1]] = current
+            elif fields[0] == ".ends":
+                current = None
+            elif current is not None and fields[0].startswith("x"):
+                current["instances"].append(instance_fields(fields))
+    return subcircuits
+
+
+def instance_fields(fields):
+    positional = [f for f in fields[1:] if "=" not in f]
+    return fields[0], positional[:-1], positional[-1]
+
+
+def flatten(subcircuits, top_name, top_model, top_nodes):
+    """Return (device name, model, [terminal nodes]) for every 1.8 V MOS below top."""
+    devices = []
+
+    def walk(path, model, nodes):
+        if model not in subcircuits:
+            raise BenchError(f"no subcircuit {model} for {path}")
+        definition = subcircuits[model]
+        if len(nodes) != len(definition["ports"]):
+            raise BenchError(f"{path}: {len(nodes)} nodes for {len(definition['ports'])} ports of {model}")
+        mapping = dict(zip(definition["ports"], nodes))
+        for name, inner_nodes, inner_model in definition["instances"]:
+            resolved = []
+            for node in inner_nodes:
+                if node in GROUND:
+                    resolved.append("0")
+                elif node in mapping:
+                    resolved.append(mapping[node])
+                else:
+                    resolved.append(f"{path}.{node}")
+            if inner_model in LOW_VOLTAGE_MODELS:
+                devices.append((f"{path}.{name}", inner_model, resolved))
+            elif inner_model in subcircuits:
+                walk(f"{path}.{name}", inner_model, resolved)
+
+    walk(top_name, top_model, [n if n not in GROUND else "0" for n in top_nodes])
+    return devices
+
+
+def worst_difference(devices, vectors, time, phases):
+    """Largest terminal difference of each device; returns the worst overall and per phase."""
+    zero = np.zeros_like(time)
+    worst = (-1.0, None, None, None)
+    per_phase = {name: -1.0 for name, _, _ in phases}
+    masks = [(name, (time >= start) & (time <= stop)) for name, start, stop in phases]
+    for name, model, nodes in devices:
+        waves = []
+        for node in nodes:
+            if node == "0":
+                waves.append(zero)
+            elif node in vectors:
+                waves.append(vectors[node])
+            else:
+                raise BenchError(f"node {node} of {name} was not saved")
+        for (i, a), (j, b) in itertools.combinations(enumerate(waves), 2):
+            difference = np.abs(a - b)
+            peak = int(np.argmax(difference))
+            if difference[peak] > worst[0]:
+                worst = (float(difference[peak]), name, (i, j), float(time[peak]))
+            for phase, mask in masks:
+                if mask.any():
+                    per_phase[phase] = max(per_phase[phase], float(difference[mask].max()))
+    if worst[1] is None:
+        raise BenchError("no 1.8 V device found")
+    return worst, per_phase
+
+
+def main():
+    env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    root = os.getcwd()
+    sources = [env["SIGNOFF_NETLIST"], os.path.join(root, "build/spice/ctrl.spice"),
+               os.path.join(root, "top/boost.spice")]
+    texts = []
+    for path in sources:
+        if not os.path.isfile(path):
+            raise BenchError(f"missing netlist {path}")
+        with open(path) as handle:
+            texts.append(handle.read())
+    subcircuits = parse_subcircuits(texts)
+    top_nodes = "vdd vss vout clk vref pd trim0 trim1 trim2 trim3 ready".split()
+    devices = flatten(subcircuits, "xdut", "boost", top_nodes)
+    nodes = sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
+
+    deck = os.path.join(env["SIGNOFF_DIR"], "stress.sp")
+    raw = os.path.join(env["SIGNOFF_DIR"], "stress.raw")
+    with open(deck, "w") as handle:
+        handle.write("withy-boost stress: every 1.8 V device over wake, load step, PD entry and ramp-down\n")
+        handle.write(f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
+        for path in sources[1:]:
+            handle.write(f".include {path}\n")
+        handle.write(SCENARIO)
+        handle.write(f".include {os.path.join(root, 'benches/macro.spice')}\n")
+        handle.write(f".include {os.path.join(root, 'benches/trim_pins.spice')}\n")
+        handle.write("xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost\n")
+        handle.write(".option method=gear\n")
+        for start in range(0, len(nodes), 20):
+            handle.write(".save " + " ".join(f"v({n})" for n in nodes[start:start + 20]) + "\n")
+        handle.write(f".control\nset num_threads=1\ntran 2n {STOP} 0 2n\n.endc\n.end\n")
+    run_ngspice(deck, raw)
+    vectors = read_raw(raw)
+    if "time" not in vectors or vectors["time"][-1] < 17.9e-6:
+        raise BenchError("the stress run stopped early")
+    (vmax, device, pair, when), per_phase = worst_difference(devices, vectors, vectors["time"], PHASES)
+    for phase, value in per_phase.items():
+        print(f"vmax_{phase}_v = {value:.4f}")
+    print(f"stress: worst device {device}, terminals {pair}, at {when * 1e6:.3f} us", file=sys.stderr)
+    print(f"devices = {len(devices)}")
+    print(f"vmax_v = {vmax:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        sys.exit(1)
