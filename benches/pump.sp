@@ -6,7 +6,6 @@ pump core at a fixed pass gate drive with a 5 uA load
 .param iload = 5u
 
 vdd vdd 0 {vdd}
-rdnw vdd vdnw 100
 vngsrc ngsrc 0 {vng}
 rng ngsrc ng 100k
 vck cksrc 0 pwl(0 0 49n 0 50n {vdd} 99n {vdd} 100n 0) r=0
@@ -14,10 +13,9 @@ rck cksrc ck 1k
 xckwire ck 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 xpass vdd ng vreg 0 pass
-xdrivers ck bp1 bp2 vregdrv 0 drivers
-xdoubler vregdbl vpump bp1 bp2 vdnw 0 doubler
-vsensedrv vreg vregdrv 0
-vsensedbl vreg vregdbl 0
+xdrivers ck bp1 bp2 vregpump 0 drivers
+xdoubler vregpump vpump bp1 bp2 vdd 0 doubler
+vsensevreg vreg vregpump 0
 vsense vpump vout 0
 xdecap vout 0 decap
 
@@ -25,14 +23,11 @@ xdecap vout 0 decap
 iload vout 0 {iload}
 xdivider vout 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=367
 
-* the kit's well diodes carry a near-zero series resistance, and its rounding noise (about 10 uA)
-* stalls the time step; gear, a 1 nA current tolerance and a 100 ohm deep n-well tie keep it moving
-.option method=gear abstol=1e-9
 .ic v(vout)=2.5 v(vreg)=1.27 v(xdoubler.n1)=1.27 v(xdoubler.n2)=2.54 v(bp1)=0 v(bp2)=1.27
 
 .control
 set num_threads=1
-save v(vout) v(vreg) v(bp1) v(bp2) i(vdd) i(vsense) i(vsensedrv) i(vsensedbl)
+save v(vout) v(vreg) v(bp1) v(bp2) i(vdd) i(vsense) i(vsensevreg)
 tran 0.05n 5u 0 0.1n
 
 * steady state
@@ -40,27 +35,23 @@ meas tran vout_mean avg v(vout) from=3u to=5u
 meas tran vreg_mean avg v(vreg) from=3u to=5u
 meas tran vout_early avg v(vout) from=4u to=4.5u
 meas tran vout_late avg v(vout) from=4.5u to=5u
-meas tran idrv avg i(vsensedrv) from=3u to=5u
+meas tran idrv avg i(vsensevreg) from=3u to=5u
 meas tran ivdd avg i(vdd) from=3u to=5u
 meas tran iout avg i(vsense) from=3u to=5u
-let vregdraw = i(vsensedrv) + i(vsensedbl)
-meas tran ivreg avg vregdraw from=3u to=5u
 * ripple is taken after removing the slow drift of the open-loop bench
 let drift = (vout_late - vout_early)/0.5e-6
 let flat = v(vout) - drift*time
 meas tran vout_high max flat from=4u to=5u
 meas tran vout_low min flat from=4u to=5u
 let ripple = (vout_high - vout_low)*1e3
-let drivers = (idrv - iout)*1e6
 let iin = -ivdd*1e6
-* pump overhead from the VREG draw of drivers and doubler, free of the drift of the VREG node
+* pump overhead is the VREG draw beyond twice the output current
 let ipump = (ivreg - 2*iout)*1e6
 echo "vout_v = $&vout_mean"
 echo "vreg_v = $&vreg_mean"
 echo "vout_pp_mv = $&ripple"
 echo "iin_ua = $&iin"
 echo "ipump_ua = $&ipump"
-echo "drivers_ua = $&drivers"
 
 * reversion charge is the current that flows from VOUT back into the doubler, integrated over 40 edges
 let back = (abs(i(vsense)) - i(vsense))/2

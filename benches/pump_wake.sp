@@ -5,7 +5,6 @@ pump wake from power-down with VOUT at the supply and VREG discharged
 .param vng = {vdd < 1.7 ? 0.597 : (vdd < 1.9 ? 1.0 : 1.465)}
 
 vdd vdd 0 {vdd}
-rdnw vdd vdnw 100
 vngsrc ngsrc 0 pwl(0 {vdd} 0.2u {vdd} 1.2u {vng})
 rng ngsrc ng 100k
 vck cksrc 0 pwl(0 0 49n 0 50n {vdd} 99n {vdd} 100n 0) r=0
@@ -14,16 +13,13 @@ xckwire ck 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 xpass vdd ng vreg 0 pass
 xdrivers ck bp1 bp2 vreg 0 drivers
-xdoubler vreg vout bp1 bp2 vdnw 0 doubler
+xdoubler vreg vout bp1 bp2 vdd 0 doubler
 xdecap vout 0 decap
 
 * load and divider
 iload vout 0 5u
 xdivider vout 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=367
 
-* the kit's well diodes carry a near-zero series resistance, and its rounding noise (about 10 uA)
-* stalls the time step; gear, a 1 nA current tolerance and a 100 ohm deep n-well tie keep it moving
-.option method=gear abstol=1e-9
 * the switch latch starts resolved (N1 on VREG, N2 on VOUT) as it is in power-down
 .ic v(vout)={vdd} v(vreg)=0 v(xdoubler.n1)=0 v(xdoubler.n2)={vdd}
 
@@ -31,10 +27,12 @@ xdivider vout 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=367
 set num_threads=1
 save v(vout) v(vreg) v(ck) v(bp1) v(bp2) v(xdoubler.n1) v(xdoubler.n2)
 + v(xdrivers.a1) v(xdrivers.a2) v(xdrivers.a3) v(xdrivers.b2) v(xdrivers.b3)
-tran 0.05n 6u 0 0.1n
+tran 0.05n 12u 0 0.1n
 
 meas tran vout_peak max v(vout)
+meas tran vout_end avg v(vout) from=11.5u to=12u
 echo "vout_peak_v = $&vout_peak"
+echo "vout_end_v = $&vout_end"
 
 * switches MN1, MN2, MP1 and MP2 (VREG, VOUT, N1, N2)
 let n1 = v(xdoubler.n1)

@@ -14,10 +14,10 @@ CROSSING_SUPPLIES = (1.62, 1.98)
 
 # the sweep holds each code for CODE_US and averages its last AVERAGE_US
 WAKE_US = 10.0
-CODE_US = 1.2
-AVERAGE_US = 0.4
-SUPPLY_STEP_US = 12.0
-SUPPLY_STOP_US = 16.0
+CODE_US = 0.8
+AVERAGE_US = 0.3
+SUPPLY_STEP_US = 11.0
+SUPPLY_STOP_US = 14.0
 
 DECK = """withy-boost trim run: {what}
 {header}

@@ -18,6 +18,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=p1 lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=N2}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p3 lab=VREG}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p4 lab=VREG}
+T {2 um nmos, 5 um pmos: switch rc with cfly near 6 ns, well inside the 50 ns half period} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -45,12 +46,9 @@ C {devices/lab_pin.sym} 320 300 0 0 {name=p16 lab=VOUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 700 -30 0 0 {name=p17 lab=N1}
 C {devices/lab_pin.sym} 700 30 0 0 {name=p18 lab=BP1}
+T {4 x 28 um square, 6.3 pf each: 1/(2 f cfly) = 7.9 kohm} 740 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=p19 lab=N2}
 C {devices/lab_pin.sym} 900 30 0 0 {name=p20 lab=BP2}
-C {sky130_fd_pr/diode.sym} 700 300 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=40 perim=26 spiceprefix=X}
-C {devices/lab_pin.sym} 700 330 0 0 {name=p21 lab=VREG}
-C {devices/lab_pin.sym} 700 270 0 0 {name=p22 lab=VDD}
-C {sky130_fd_pr/diode.sym} 900 300 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=88 perim=38 spiceprefix=X}
-C {devices/lab_pin.sym} 900 330 0 0 {name=p23 lab=VSS}
-C {devices/lab_pin.sym} 900 270 0 0 {name=p24 lab=VDD}
+T {nmos in deep n-well: p-well on vreg, deep n-well tied to vdd} 700 260 0 0 0.2 0.2 {}
+T {the kit well diodes are left out, as their series resistance stalls the simulator} 700 290 0 0 0.2 0.2 {}

@@ -73,6 +73,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=p29 lab=BP1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=p30 lab=A3}
 C {devices/lab_pin.sym} 920 230 0 0 {name=p31 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=p32 lab=VSS}
+T {last stage 4/8 um: plate edges near 0.15 ns at ss_cold} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNT W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -81,6 +82,7 @@ C {devices/lab_pin.sym} 320 470 0 0 {name=p33 lab=A1}
 C {devices/lab_pin.sym} 280 500 0 0 {name=p34 lab=VREG}
 C {devices/lab_pin.sym} 320 530 0 0 {name=p35 lab=B2}
 C {devices/lab_pin.sym} 320 500 0 0 {name=p36 lab=VSS}
+T {always-on gate stands in for one inverter delay} 360 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MPT W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,6 +123,7 @@ C {devices/lab_pin.sym} 920 670 0 0 {name=p53 lab=BP2}
 C {devices/lab_pin.sym} 880 700 0 0 {name=p54 lab=B3}
 C {devices/lab_pin.sym} 920 730 0 0 {name=p55 lab=VSS}
 C {devices/lab_pin.sym} 920 700 0 0 {name=p56 lab=VSS}
+T {keepers at l = 1 um so the first stage wins at ss_cold} 60 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPK1 W=0.42 L=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

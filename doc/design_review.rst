@@ -185,3 +185,34 @@ supply ramp-down in PD with VREG floating stay within the 1.98 V limit
 (VREG peaked at 1.52 V, clamped by the junctions), a pump start at ff_hot
 with VREG at 1.98 V peaks at 1.88 V, and IDLE stays high under every reset.
 Those runs used the reviewer's own device sizes, not the project's cells.
+
+Changes made during the first assembly
+--------------------------------------
+
+Two further changes were made while the macro was first assembled. Neither
+has had its own review yet, and both stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - With the amplifier idle on IDLE, PD left the pass device off and VREG
+       floating, so the pump's power-down state had no defined supply.
+     - moderate
+     - The amplifier gained a HOLD pin. PD pulls NG low (pass device on, VREG
+       at VDD, as in the plan of record) and HOLD, driven by the logic as
+       ``not PD and not RUN``, pulls NG high from PD release until RUN.
+     - ``wake`` and ``stress``; the logic bench checks HOLD in every state
+   * - 20
+     - The kit's deep n-well diode models stall ngspice in the whole macro, so
+       no macro run finished with them in place.
+     - serious
+     - The diodes were taken out of the simulated doubler; the deep n-well
+       stays tied to VDD. The junction check of finding 7 is open.
+     - listed pending (``dnw-diodes``)

@@ -20,7 +20,7 @@ VOUT = REFSS / beta(code). The macro runs from a 1.62 to 1.98 V supply between
        │   ┌─────────┐◄───────────────┘   └─[pdswitch]◄────────┼─────────────┘
  VREF ─┼──►│ pgcomp  ├─ PG ─┐                             ┌────┴────┐
        │   └─────────┘      ▼                             │ drivers │◄─ CK_RUN
- CLK, PD, TRIM[3:0] ─► [ ctrl ] ─► READY, SEL, CK_RUN, RUN, IDLE (ea idle)
+ CLK, PD, TRIM[3:0] ─► [ ctrl ] ─► READY, SEL, CK_RUN, RUN, HOLD (pass off until RUN)
  bias: constant-gm cell with BIAS_OK; feeds ea and pgcomp
 ```
 
@@ -38,7 +38,23 @@ VOUT = REFSS / beta(code). The macro runs from a 1.62 to 1.98 V supply between
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from
+`signoff sim signoff/boost.toml BENCH` at the corner named. The whole sign-off
+has not yet been run across every corner; rows not met or not run are listed
+in `signoff/pending`.
+
+| row | limit | bench, corner | figure |
+|---|---|---|---|
+| output error at code 8 | 2% (typical), 4.5% | regulate, tt | 4.40% (2.61 V, READY high), missed |
+RESULT_ROWS| power-down current, no load | 200 nA | ipd, tt | 37.7 nA (VDD and VREF) |
+| READY rising threshold | 95 to 97% | pg, tt / ss_cold / ff_hot | 95.97 / 95.97 / 95.93% |
+| READY falling threshold | 91 to 93% | pg, tt / ss_cold / ff_hot | 91.75 / 91.76 / 91.73% |
+| READY thresholds, 5 mismatch samples | as above | pg, tt | rise 95.59 to 96.40%, fall 91.39 to 92.25% |
+| bias start-up | 2 us | startup, tt / ss_cold / ff_hot | 0.45 / 1.23 / 0.39 us |
+| logic bench failures | 0 | logic (Icarus, RTL and gates) | 0 of 50 checks |
+
+The pg bench feeds the comparator's bias pin from a 0.25 uA bench current in
+place of the bias cell.
 
 ## Use
 
