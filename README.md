@@ -46,7 +46,9 @@ in `signoff/pending`.
 | row | limit | bench, corner | figure |
 |---|---|---|---|
 | output error at code 8 | 2% (typical), 4.5% | regulate, tt | 4.40% (2.61 V, READY high), missed |
-RESULT_ROWS| power-down current, no load | 200 nA | ipd, tt | 37.7 nA (VDD and VREF) |
+| output error at code 8, ss_cold | 4.5% | regulate, ss_cold | 20.6% (3.01 V), missed |
+| input current, 5 uA load | 70 uA | iq, tt | 21.3 uA (VOUT averaged 2.40 V in that run) |
+| power-down current, no load | 200 nA | ipd, tt | 37.7 nA (VDD and VREF) |
 | READY rising threshold | 95 to 97% | pg, tt / ss_cold / ff_hot | 95.97 / 95.97 / 95.93% |
 | READY falling threshold | 91 to 93% | pg, tt / ss_cold / ff_hot | 91.75 / 91.76 / 91.73% |
 | READY thresholds, 5 mismatch samples | as above | pg, tt | rise 95.59 to 96.40%, fall 91.39 to 92.25% |
