@@ -2,7 +2,7 @@ pump core at a fixed pass gate drive with a 5 uA load
 
 * the pass gate comes from a bench voltage through 100 kohm as a stand-in for the amplifier
 * pass gate drive for VOUT near 2.50 V, found by runs for each corner (keyed on its supply)
-.param vng = {vdd < 1.7 ? 0.597 : (vdd < 1.9 ? 1.0 : 1.465)}
+.param vng = {vdd < 1.7 ? 0.612 : (vdd < 1.9 ? 1.0175 : 1.445)}
 .param iload = 5u
 
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@ pump wake from power-down with VOUT at the supply and VREG discharged
 
 * the pass gate comes from a bench voltage through 100 kohm as a stand-in for the amplifier
 * and ramps from VDD to the run value over 1 us while the clock runs
-.param vng = {vdd < 1.7 ? 0.597 : (vdd < 1.9 ? 1.0 : 1.465)}
+.param vng = {vdd < 1.7 ? 0.612 : (vdd < 1.9 ? 1.0175 : 1.445)}
 
 vdd vdd 0 {vdd}
 vngsrc ngsrc 0 pwl(0 {vdd} 0.2u {vdd} 1.2u {vng})
