@@ -35,9 +35,10 @@ meas tran vout_mean avg v(vout) from=3u to=5u
 meas tran vreg_mean avg v(vreg) from=3u to=5u
 meas tran vout_early avg v(vout) from=4u to=4.5u
 meas tran vout_late avg v(vout) from=4.5u to=5u
-meas tran idrv avg i(vsensevreg) from=3u to=5u
+meas tran ivreg avg i(vsensevreg) from=3u to=5u
 meas tran ivdd avg i(vdd) from=3u to=5u
 meas tran iout avg i(vsense) from=3u to=5u
+
 * ripple is taken after removing the slow drift of the open-loop bench
 let drift = (vout_late - vout_early)/0.5e-6
 let flat = v(vout) - drift*time
@@ -45,8 +46,10 @@ meas tran vout_high max flat from=4u to=5u
 meas tran vout_low min flat from=4u to=5u
 let ripple = (vout_high - vout_low)*1e3
 let iin = -ivdd*1e6
+
 * pump overhead is the VREG draw beyond twice the output current
 let ipump = (ivreg - 2*iout)*1e6
+
 echo "vout_v = $&vout_mean"
 echo "vreg_v = $&vreg_mean"
 echo "vout_pp_mv = $&ripple"

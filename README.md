@@ -47,6 +47,7 @@ in `signoff/pending`.
 |---|---|---|---|
 | output error at code 8 | 2% (typical), 4.5% | regulate, tt | 4.40% (2.61 V, READY high), missed |
 | output error at code 8, ss_cold | 4.5% | regulate, ss_cold | 20.6% (3.01 V), missed |
+| ripple, 5 uA | 20 mV | ripple, tt | 82.6 mV peak to peak, missed |
 | input current, 5 uA load | 70 uA | iq, tt | 21.3 uA (VOUT averaged 2.40 V in that run) |
 | power-down current, no load | 200 nA | ipd, tt | 37.7 nA (VDD and VREF) |
 | READY rising threshold | 95 to 97% | pg, tt / ss_cold / ff_hot | 95.97 / 95.97 / 95.93% |

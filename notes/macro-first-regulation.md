@@ -14,5 +14,8 @@ headroom.
 The iq run at tt (same start, 5 uA) averaged 2.40 V over 12 to 14 us, while the regulate run averaged
 2.61 V over 10 to 12 us, so the output is still moving or cycling at that time.
 
+The ripple deck at tt measured 82.6 mV peak to peak over 12 to 14 us, four times the limit, which also
+points at a loop that has not settled rather than at the pump's own ripple (2.3 mV in the pump bench).
+
 Not fixed yet. The next step is a probe run that saves NG, VREG, REFSS and FB over the settled
 part, followed by the loop bench at tt and ss_cold.
