@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 920 170 0 0 {name=p29 lab=BP1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=p30 lab=A3}
 C {devices/lab_pin.sym} 920 230 0 0 {name=p31 lab=VSS}
 C {devices/lab_pin.sym} 920 200 0 0 {name=p32 lab=VSS}
-T {last stage 4/8 um: plate edges near 0.15 ns at ss_cold} 960 140 0 0 0.2 0.2 {}
+T {last stage 4/8 um: plate edges near 0.17 ns at ss_cold} 960 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MNT W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
