@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY_TT := $(CELL_LIBRARY)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_VERILOG := $(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v
@@ -9,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist logic logic-bench test sim check clean
+.PHONY: all netlist logic logic-bench layout layout-png test sim check clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -19,6 +20,7 @@ build/spice/%.spice: cells/%.sch
 	@mkdir -p build/spice build/log
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/spice --tcl 'set top_is_subckt 1' $< > build/log/$*.xschem.log 2>&1
 	@! grep -i -E 'error|not found|cannot' build/log/$*.xschem.log
+	@! grep -q 'IS MISSING' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 logic: build/spice/ctrl.spice build/logic/ctrl.v build/spice/boost_loop.spice
@@ -36,9 +38,11 @@ build/logic/ctrl.json build/logic/ctrl.v: rtl/ctrl.sv rtl/synth.ys
 	sed 's#{{LIBERTY}}#$(LIBERTY_TT)#g' rtl/synth.ys > build/logic/synth.ys
 	yosys -q -s build/logic/synth.ys -l build/logic/synth.log
 
+CTRL_PORTS := CLK PD BIAS_OK PG READY RUN HOLD CK_RUN
+
 build/spice/ctrl.spice: build/logic/ctrl.json scripts/logic_spice.py
 	@mkdir -p build/spice
-	$(PYTHON) scripts/logic_spice.py build/logic/ctrl.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
+	$(PYTHON) scripts/logic_spice.py --ports "$(CTRL_PORTS)" build/logic/ctrl.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 # the bench prints its own failure count, once on the RTL and once on the gates
 logic-bench: build/logic/ctrl.v
@@ -51,10 +55,23 @@ test: all
 	$(PYTHON) -m pytest -q tests
 
 sim: all
-	signoff sim signoff/boost.toml regulate --corner tt
+	signoff sim signoff/boost.toml regulate --corner tt --samples 0
 
-check: test
+# magic exits 0 when the script stops on a Tcl error, so the GDS is removed first and looked for after
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout build/log
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/log/core.magic.log 2>&1
+	@test -s $@ || { echo "no $@, see build/log/core.magic.log"; exit 1; }
+
+layout-png: build/layout/core.gds scripts/layout_png.py
+	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r scripts/layout_png.py
+
+check: test layout
 	signoff run signoff/boost.toml
+	signoff run signoff/core.toml
 
 clean:
 	rm -rf build

@@ -1,24 +1,16 @@
-withy-boost input current: steady state after wake, code 8, 5 uA
-.param t_wake = 1u t_sleep = 1 t_fall = 1 t_supply = 0.5 dvdd = 0 t_step = 1 trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
-.param iload = 5u iload_step = 5u
+withy-boost input current: code 8, 5 uA, supply and reference currents after the wake
+.param v_start = {vdd} t_rise = 10n t_clock = 0.5u t_wake = 1u t_step = 20u t_sleep = 30u t_fall = 40u
+.param t_supply = 35u dvdd = 0 iload = 5u iload_step = 5u trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
 .include top/boost.spice
 .include build/spice/ctrl.spice
 .include benches/macro.spice
 .include benches/trim_pins.spice
 xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.option method=gear
-.save i(vsupply) i(vreference) v(VOUT)
+.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) i(vsupply) i(vreference)
 
 .control
 set num_threads=1
-tran 2n 14u 0 5n
-meas tran isupply avg i(vsupply) from=12u to=14u
-meas tran ireference avg i(vreference) from=12u to=14u
-meas tran vout_v avg v(VOUT) from=12u to=14u
-let iin_ua = -isupply * 1e6
-let iref_ua = -ireference * 1e6
-echo "iin_ua = $&iin_ua"
-echo "iref_ua = $&iref_ua"
-echo "vout_v = $&vout_v"
+tran 2n 13.5u 0 5n
+write iq.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) i(vsupply) i(vreference)
 .endc
 .end

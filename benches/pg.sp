@@ -22,9 +22,10 @@ rout drive vout 1k
 
 vpd pd_drive 0 0
 rpd pd_drive pd 10k
-rsel8 vdd sel8 10k
-xswitch vdd 0 vout pd top pdswitch
-xdivider top 0 0 0 0 0 0 0 0 0 sel8 0 0 0 0 0 0 0 fb tap96 tap92 divider
+rhold pd_drive hold 10k
+rtrim3 vdd trim3 10k
+xswitch vdd 0 vout pd hold top pdswitch
+xdivider top 0 vdd 0 0 0 trim3 fb tap96 tap92 divider
 xcomp vdd 0 vref tap96 tap92 ibn pd out pgcomp
 
 * amplifier gate on FB, logic gate on OUT
@@ -39,8 +40,11 @@ save vout out vdd
 tran 50n 176u
 
 let half = v(vdd)[0] / 2
+* the output can toggle a few times within 30 ns as it crosses, so the falling
+* threshold is taken as the first falling edge after VOUT has reached its top
 meas tran vout_rise find v(vout) when v(out)=$&half rise=1
-meas tran vout_fall find v(vout) when v(out)=$&half fall=1
+meas tran top_reached when v(vout)=2.59 rise=1
+meas tran vout_fall find v(vout) when v(out)=$&half fall=1 td=$&top_reached
 let rise_pct = 100 * vout_rise / 2.5
 let fall_pct = 100 * vout_fall / 2.5
 echo "rise_pct = $&rise_pct"

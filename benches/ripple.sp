@@ -1,19 +1,16 @@
-withy-boost ripple: steady state after wake, code 8, 5 uA
-.param t_wake = 1u t_sleep = 1 t_fall = 1 t_supply = 0.5 dvdd = 0 t_step = 1 trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
-.param iload = 5u iload_step = 5u
+withy-boost ripple: code 8, 5 uA, peak to peak after the wake
+.param v_start = {vdd} t_rise = 10n t_clock = 0.5u t_wake = 1u t_step = 20u t_sleep = 30u t_fall = 40u
+.param t_supply = 35u dvdd = 0 iload = 5u iload_step = 5u trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
 .include top/boost.spice
 .include build/spice/ctrl.spice
 .include benches/macro.spice
 .include benches/trim_pins.spice
 xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.option method=gear
-.save v(VOUT)
+.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run)
 
 .control
 set num_threads=1
-tran 1n 14u 0 2n
-meas tran vout_pp pp v(VOUT) from=12u to=14u
-let vout_pp_mv = vout_pp * 1e3
-echo "vout_pp_mv = $&vout_pp_mv"
+tran 1n 13.5u 0 2n
+write ripple.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run)
 .endc
 .end

@@ -1,44 +1,47 @@
-softstart: reference rc charge and reference draw with RUN toggled
+softstart: REFSS follows FB while RUN is low, then charges to VREF; reference draw in power-down
 
 Vsupply VDD 0 {vdd}
 Vreference VREF_SOURCE 0 {vref}
 Vsense VREF_SOURCE VREF 0
 
-Vrun RUN_DRIVE 0 PWL(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 10u 0)
+* FB as the divider's tap: 0 V in power-down, 0.864 V (0.48 VDD at 1.8 V) from 0.5 us through 0.67 Mohm
+Vfb FB_DRIVE 0 PWL(0 0 0.5u 0 0.51u {0.48 * vdd} 10u {0.48 * vdd})
+Xfb FB_DRIVE FB 0 sky130_fd_pr__res_xhigh_po W=0.69 L=230
+Vrun RUN_DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 10u {vdd})
 Rrun RUN_DRIVE RUN 10k
 
-xdut VDD 0 VREF RUN REFSS softstart
+xdut VDD 0 VREF RUN FB REFSS softstart
 
-* one gate of the ea input pair
-Xload PAIR_DRAIN REFSS PAIR_SOURCE 0 sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* one gate of the ea input pair on REFSS and on FB
+Xload PAIR_DRAIN REFSS PAIR_SOURCE 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=4
++ ad=0.87 as=1.74 pd=6.58 ps=9.16 nrd=0.024 nrs=0.024
+Xload_fb PAIR_DRAIN FB PAIR_SOURCE 0 sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=4
++ ad=0.87 as=1.74 pd=6.58 ps=9.16 nrd=0.024 nrs=0.024
 Vdrain PAIR_DRAIN 0 1.2
-Vsource PAIR_SOURCE 0 0.4
+Vsource PAIR_SOURCE 0 0.3
 
 .control
 set num_threads=1
-save v(REFSS) v(VREF) v(VDD) i(Vsense) v(xdut.run_b) v(xdut.discharge)
+save v(REFSS) v(FB) v(VREF) i(Vsense)
 tran 2n 10u 0 5n
 
-meas tran vref_level find v(VREF) at=0.5u
-meas tran vdd_level find v(VDD) at=0.5u
-let target = 0.632 * vref_level
+meas tran follow_v find v(REFSS) at=3.99u
+meas tran fb_v find v(FB) at=3.99u
+let follow_err = abs(follow_v - fb_v)
+let follow_mv = follow_err * 1e3
+meas tran vref_level find v(VREF) at=9.9u
+let target = fb_v + 0.632 * (vref_level - fb_v)
 meas tran trise when v(REFSS)=target rise=1
-let tau = (trise - 1u) * 1e6
-meas tran ilow avg i(Vsense) from=9u to=10u
-let ivref = abs(ilow) * 1e9
-let half_vdd = 0.5 * vdd_level
-meas tran switch_open when v(xdut.run_b)=half_vdd rise=1
-meas tran discharge_on when v(xdut.discharge)=half_vdd rise=1
-let gap_ns = (discharge_on - switch_open) * 1e9
-meas tran vlow_raw find v(REFSS) at=9.99u
-let vlow = abs(vlow_raw)
-meas tran vhigh find v(REFSS) at=5.9u
+let tau = (trise - 4u) * 1e6
+meas tran ipd avg i(Vsense) from=1u to=3.9u
+let ivref = abs(ipd) * 1e9
+meas tran vfinal find v(REFSS) at=9.9u
+let settle_err = abs(vfinal - vref_level)
+let final_mv = settle_err * 1e3
 
+echo "follow_err_mv = $&follow_mv"
 echo "tau_us = $&tau"
-echo "refss_run_v = $&vhigh"
-echo "refss_pd_v = $&vlow"
-echo "ivref_pd_na = $&ivref"
-echo "break_before_make_ns = $&gap_ns"
+echo "refss_final_err_mv = $&final_mv"
+echo "ivref_hold_na = $&ivref"
 .endc
 .end

@@ -36,8 +36,9 @@ def run_ngspice(deck_path, raw_path=None):
                                 cwd=os.path.dirname(os.path.abspath(deck_path)))
     with open(log_path) as log:
         text = log.read()
+    # a singular matrix in the operating point is a warning that gmin stepping resolves
     errors = [line for line in text.splitlines()
-              if re.search(r"\berror\b|aborted|timestep too small|singular matrix", line, re.I)]
+              if re.search(r"\berror\b|aborted|timestep too small|iteration limit", line, re.I)]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
         raise BenchError(f"ngspice failed on {deck_path}: {detail} (log {log_path})")

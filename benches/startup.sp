@@ -48,14 +48,13 @@ let ok_level_a = 0.5 * vdd_final
 meas tran ok_a when v(OK_A)=ok_level_a rise=1
 meas tran ok_b when v(OK_B)=ok_level_a rise=1
 
-* the supply reaches 90 percent of its final value at 9 us, and settling before that counts as zero
+* the ramp case is timed from the supply crossing 90 percent of its final value (9 us), signed,
+* so that a bias that settles before that point reads negative
 let start_a = (settle_a - 2u) * 1e6
-let late_b = (settle_b - 9u) * 1e6
-let start_b = (late_b + abs(late_b)) / 2
+let start_b = (settle_b - 9u) * 1e6
 let bias_us = (start_a + start_b + abs(start_a - start_b)) / 2
 let ok_us_a = (ok_a - 2u) * 1e6
-let ok_late_b = (ok_b - 9u) * 1e6
-let ok_us_b = (ok_late_b + abs(ok_late_b)) / 2
+let ok_us_b = (ok_b - 9u) * 1e6
 let bias_ok_us = (ok_us_a + ok_us_b + abs(ok_us_a - ok_us_b)) / 2
 let ibn_ea_ua = ea_final_a * 1e6
 let ibn_cmp_ua = cmp_final * 1e6

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import run_falls, vector  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
 
 LOW_VOLTAGE_MODELS = {
@@ -16,13 +17,14 @@ LOW_VOLTAGE_MODELS = {
 }
 GROUND = {"0", "gnd"}
 
-# wake from the PD state, steady state, load step, PD entry and a supply ramp-down in PD
-SCENARIO = """.param t_wake = 1u t_step = 10u t_sleep = 13u t_supply = 14u dvdd = 0 t_fall = 15u
-.param trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1 iload = 1u iload_step = 5u
+# power-up with PD high, wake, steady state, load step, PD entry and a supply ramp-down in PD
+SCENARIO = """.param v_start = 0 t_rise = 2u t_clock = 0.5u t_wake = 4u t_step = 14u t_sleep = 18u t_fall = 22u
+.param t_supply = 20u dvdd = 0 iload = 1u iload_step = 5u trim0 = 0 trim1 = 0 trim2 = 0 trim3 = 1
 """
-STOP = "18u"
-PHASES = [("pd", 0.0, 1e-6), ("wake", 1e-6, 8e-6), ("steady", 8e-6, 10e-6),
-          ("load_step", 10e-6, 13e-6), ("pd_entry", 13e-6, 15e-6), ("ramp_down", 15e-6, 18e-6)]
+STOP = 26e-6
+PHASES = [("power_up", 0.0, 4e-6), ("wake", 4e-6, 12e-6), ("steady", 12e-6, 14e-6),
+          ("load_step", 14e-6, 18e-6), ("pd_entry", 18e-6, 22e-6), ("ramp_down", 22e-6, 26e-6)]
+TERMINALS = "dgsb"
 
 
 def logical_lines(text):
@@ -56,7 +58,14 @@ def parse_subcircuits(texts):
 
 
 def instance_fields(fields):
-    positional = [f for f in fields[1:] if "=" not in f]
+    """Name, nodes and model of an instance line; parameters, with their quoted expressions, follow the model."""
+    positional = []
+    for field in fields[1:]:
+        if "=" in field:
+            break
+        positional.append(field)
+    if len(positional) < 2:
+        raise BenchError(f"garbled instance line: {' '.join(fields)}")
     return fields[0], positional[:-1], positional[-1]
 
 
@@ -144,19 +153,25 @@ def main():
         handle.write(f".include {os.path.join(root, 'benches/macro.spice')}\n")
         handle.write(f".include {os.path.join(root, 'benches/trim_pins.spice')}\n")
         handle.write("xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost\n")
-        handle.write(".option method=gear\n")
-        for start in range(0, len(nodes), 20):
-            handle.write(".save " + " ".join(f"v({n})" for n in nodes[start:start + 20]) + "\n")
-        handle.write(f".control\nset num_threads=1\ntran 2n {STOP} 0 2n\n.endc\n.end\n")
-    run_ngspice(deck, raw)
+        saved = nodes + ["vdd", "pd", "xdut.run", "xdut.vreg"]
+        for start in range(0, len(saved), 20):
+            handle.write(".save " + " ".join(f"v({n})" for n in saved[start:start + 20]) + "\n")
+        handle.write(f".control\nset num_threads=1\ntran 2n {STOP * 1e6:g}u 0 2n\n")
+        handle.write(f"write {raw}\n.endc\n.end\n")
+    run_ngspice(deck)
     vectors = read_raw(raw)
-    if "time" not in vectors or vectors["time"][-1] < 17.9e-6:
-        raise BenchError("the stress run stopped early")
-    (vmax, device, pair, when), per_phase = worst_difference(devices, vectors, vectors["time"], PHASES)
+    time = vector(vectors, "time")
+    if time[-1] < STOP * (1 - 1e-6):
+        raise BenchError(f"the stress run stopped at {time[-1] * 1e6:.3f} us")
+    (vmax, device, pair, when), per_phase = worst_difference(devices, vectors, time, PHASES)
+    vdd = vector(vectors, "vdd")
     for phase, value in per_phase.items():
         print(f"vmax_{phase}_v = {value:.4f}")
-    print(f"stress: worst device {device}, terminals {pair}, at {when * 1e6:.3f} us", file=sys.stderr)
+    print(f"stress: worst device {device}, terminals {TERMINALS[pair[0]]}-{TERMINALS[pair[1]]}, "
+          f"at {when * 1e6:.3f} us", file=sys.stderr)
     print(f"devices = {len(devices)}")
+    print(f"run_falls = {run_falls(time, vector(vectors, 'xdut.run'), vector(vectors, 'pd'), vdd)}")
+    print(f"vreg_over_vdd_v = {float((vector(vectors, 'xdut.vreg') - vdd).max()):.4f}")
     print(f"vmax_v = {vmax:.4f}")
 
 

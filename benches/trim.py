@@ -1,86 +1,49 @@
-"""Trim on transistors: binary search at 27 C and 1.8 V, then the mean output across supply and temperature."""
+"""Trim on transistors: the code picked at 27 C and 1.8 V, then the mean output across supply and temperature."""
 
 import os
 import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from spicerun import BenchError, environment, run_ngspice  # noqa: E402
+from measure import TARGET_V, mean, pd_release, run_falls, vector, wake, window  # noqa: E402
+from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
 
-TARGET_V = 2.50
 SEARCH_POINT = (1.8, 27.0)
 CROSSING_TEMPS = (-40.0, 85.0)
 CROSSING_SUPPLIES = (1.62, 1.98)
+CENTRE_CODE = 8
+STEP = 0.006
+TAPS = [f"xdut.xdivider.t{code}" for code in range(16)]
 
-# the sweep holds each code for CODE_US and averages its last AVERAGE_US
-WAKE_US = 10.0
-CODE_US = 0.8
-AVERAGE_US = 0.3
-SUPPLY_STEP_US = 11.0
-SUPPLY_STOP_US = 14.0
+# a code run holds one code from PD release; a crossing run steps the supply after its first window
+CODE_STOP_US = 13.5
+CODE_WINDOW_US = (11.5, 13.5)
+SUPPLY_STEP_US = 10.5
+CROSSING_STOP_US = 17.5
+CROSSING_WINDOWS_US = ((9.0, 10.5), (16.0, 17.5))
 
 DECK = """withy-boost trim run: {what}
 {header}
 .include {netlist}
 .include {root}/top/boost.spice
 .include {root}/build/spice/ctrl.spice
-.param t_wake = 1u t_sleep = 1 t_fall = 1 t_step = 1 iload = 5u iload_step = 5u
-.param t_supply = {t_supply}u dvdd = {dvdd}
+.param v_start = {{vdd}} t_rise = 10n t_clock = 0.5u t_wake = 1u t_step = 30u t_sleep = 40u t_fall = 50u
+.param t_supply = {t_supply}u dvdd = {dvdd} iload = 5u iload_step = 5u
 .include {root}/benches/macro.spice
 {trim_pins}
 xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.option method=gear
-.save v(VOUT)
+.save {vectors}
 .control
 set num_threads=1
 tran 2n {stop}u 0 5n
-{measures}
+write {raw} {vectors}
 .endc
 .end
 """
 
 
-def code_schedule(codes, vdd):
-    """PWL sources for the trim pins, holding codes[k] from WAKE_US + k CODE_US."""
-    lines = []
-    for bit in range(4):
-        points = [f"0 {((codes[0] >> bit) & 1) * vdd:g}"]
-        for k in range(1, len(codes)):
-            t = WAKE_US + k * CODE_US
-            points.append(f"{t - 0.001:.3f}u {((codes[k - 1] >> bit) & 1) * vdd:g}")
-            points.append(f"{t:.3f}u {((codes[k] >> bit) & 1) * vdd:g}")
-        lines.append(f"vtrim{bit} trim{bit}_source 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
-
-
-def sweep_windows(count):
-    return [(WAKE_US + (k + 1) * CODE_US - AVERAGE_US, WAKE_US + (k + 1) * CODE_US) for k in range(count)]
-
-
-def binary_search(measure):
-    """Largest code whose output is at most the target, then the closer of it and the next code."""
-    results = {}
-
-    def output(code):
-        if code not in results:
-            results[code] = measure(code)
-        return results[code]
-
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if output(trial) <= TARGET_V:
-            code = trial
-    candidates = [code] + ([code + 1] if code < 15 else [])
-    best = min(candidates, key=lambda c: abs(output(c) - TARGET_V))
-    return best, results
-
-
-def error_pct(outputs):
-    """Worst absolute error of the mean outputs from the target, in percent."""
-    if not outputs:
-        raise BenchError("no outputs to judge")
-    return max(abs(v / TARGET_V - 1.0) * 100.0 for v in outputs)
+def trim_pins(code, vdd):
+    return "\n".join(f"vtrim{bit} trim{bit}_source 0 {((code >> bit) & 1) * vdd:g}" for bit in range(4))
 
 
 def header_at(header_text, vdd, temp):
@@ -92,54 +55,124 @@ def header_at(header_text, vdd, temp):
     return text
 
 
-def run_deck(env, root, name, vdd, temp, what, codes, windows, t_supply, dvdd, stop):
-    with open(env["SIGNOFF_HEADER"]) as handle:
-        header = header_at(handle.read(), vdd, temp)
-    measures = "\n".join(f"meas tran mean{k} avg v(VOUT) from={a:.3f}u to={b:.3f}u\n"
-                         f"echo \"mean{k} = $&mean{k}\"" for k, (a, b) in enumerate(windows))
-    deck = os.path.join(env["SIGNOFF_DIR"], name + ".sp")
-    with open(deck, "w") as handle:
-        handle.write(DECK.format(what=what, header=header, root=root, netlist=env["SIGNOFF_NETLIST"],
-                                 trim_pins=code_schedule(codes, vdd), t_supply=t_supply, dvdd=dvdd,
-                                 stop=stop, measures=measures))
-    return means(run_ngspice(deck), len(windows), deck)
+def predicted_outputs(vout_centre, ratios):
+    """VOUT(c) = VOUT(8) beta(8) / beta(c), from one run at the centre code and its tap ratios."""
+    if len(ratios) != 16 or any(not 0.3 < r < 0.7 for r in ratios):
+        raise BenchError(f"tap ratios out of range: {ratios}")
+    return [vout_centre * ratios[CENTRE_CODE] / r for r in ratios]
 
 
-def means(log, count, where):
-    """The run's mean outputs, in window order; a missing or garbled one fails."""
-    values = []
-    for k in range(count):
-        found = re.findall(rf"^mean{k} = (\S+)$", log, re.M)
-        if len(found) != 1:
-            raise BenchError(f"{where}: no mean output {k} in the log")
-        try:
-            values.append(float(found[0]))
-        except ValueError:
-            raise BenchError(f"{where}: garbled mean output {k}: {found[0]!r}") from None
-    return values
+def computed_code(predicted):
+    return min(range(16), key=lambda c: abs(predicted[c] - TARGET_V))
+
+
+def needs_neighbour(vout):
+    """True when a confirming run misses 2.50 V by more than half a step."""
+    return abs(vout - TARGET_V) > 0.5 * STEP * TARGET_V
+
+
+def neighbour(code, vout):
+    """The next code towards 2.50 V, since the output rises with the code."""
+    candidate = code + 1 if vout < TARGET_V else code - 1
+    return candidate if 0 <= candidate <= 15 else None
+
+
+def closest(results):
+    """The code whose output is closest to 2.50 V, from {code: vout}."""
+    if not results:
+        raise BenchError("no code was run")
+    return min(results, key=lambda c: abs(results[c] - TARGET_V))
+
+
+def error_pct(outputs):
+    """Worst absolute error of the mean outputs from 2.50 V, in percent."""
+    if not outputs:
+        raise BenchError("no outputs to judge")
+    return max(abs(v / TARGET_V - 1.0) * 100.0 for v in outputs)
+
+
+def settled_means(vectors, windows_us):
+    """Means and drifts of VOUT over each window, after a wake that ended before the first."""
+    time = vector(vectors, "time")
+    vdd = vector(vectors, "vdd")
+    pd = vector(vectors, "pd")
+    vout = vector(vectors, "vout")
+    results = [window(time, vout, a * 1e-6, b * 1e-6) for a, b in windows_us]
+    first = windows_us[0][0] * 1e-6
+    before = time <= first
+    end = wake(time[before], vout[before], vector(vectors, "ready")[before], vdd[before],
+               pd_release(time, pd, vdd), results[0][0])
+    return results, run_falls(time, vector(vectors, "xdut.run"), pd, vdd), end
+
+
+class Runner:
+    def __init__(self, env, root):
+        self.env = env
+        self.root = root
+        with open(env["SIGNOFF_HEADER"]) as handle:
+            self.header = handle.read()
+        self.falls = 0
+        self.drifts = []
+        self.log = []
+
+    def run(self, name, code, vdd, temp, windows_us, stop_us, t_supply_us=30.0, dvdd=0.0, taps=False):
+        vectors = ["v(vdd)", "v(pd)", "v(vout)", "v(ready)", "v(xdut.run)"]
+        if taps:
+            vectors += ["v(xdut.top)"] + [f"v({tap})" for tap in TAPS]
+        deck = os.path.join(self.env["SIGNOFF_DIR"], name + ".sp")
+        raw = os.path.join(self.env["SIGNOFF_DIR"], name + ".raw")
+        with open(deck, "w") as handle:
+            handle.write(DECK.format(what=f"code {code}, {vdd:g} V (+{dvdd:g} V), {temp:g} C",
+                                     header=header_at(self.header, vdd, temp), netlist=self.env["SIGNOFF_NETLIST"],
+                                     root=self.root, t_supply=t_supply_us, dvdd=dvdd,
+                                     trim_pins=trim_pins(code, vdd), vectors=" ".join(vectors),
+                                     stop=stop_us, raw=raw))
+        run_ngspice(deck)
+        data = read_raw(raw)
+        results, falls, end = settled_means(data, windows_us)
+        self.falls += falls
+        self.drifts += [abs(drift) for _, drift in results]
+        self.log.append(f"{name}: code {code}, means {' '.join(f'{m:.4f}' for m, _ in results)} V, "
+                        f"drifts {' '.join(f'{1e3 * d:+.2f}' for _, d in results)} mV, wake ends {end * 1e6:.2f} us")
+        ratios = None
+        if taps:
+            a, b = (t * 1e-6 for t in windows_us[0])
+            top = mean(data["time"], vector(data, "xdut.top"), a, b)
+            ratios = [mean(data["time"], vector(data, tap), a, b) / top for tap in TAPS]
+        return [m for m, _ in results], ratios
 
 
 def main():
     env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    root = os.getcwd()
+    runner = Runner(env, os.getcwd())
+    vdd, temp = SEARCH_POINT
 
-    # the output depends only on the settled code, so the tester's search is played over one sweep
-    codes = list(range(16))
-    sweep = run_deck(env, root, "trim_sweep", *SEARCH_POINT, "sweep of the 16 codes at 27 C and 1.8 V",
-                     codes, sweep_windows(16), 5.0e5, 0, WAKE_US + 16 * CODE_US)
-    code, visited = binary_search(lambda c: sweep[c])
-    print(f"trim: sweep {' '.join(f'{v:.4f}' for v in sweep)}; visited {sorted(visited)}", file=sys.stderr)
+    # centre code, then the code computed from the tap ratios, confirmed by a run of its own
+    (centre,), ratios = runner.run("code8", CENTRE_CODE, vdd, temp, [CODE_WINDOW_US], CODE_STOP_US, taps=True)
+    results = {CENTRE_CODE: centre}
+    code = computed_code(predicted_outputs(centre, ratios))
+    if code not in results:
+        results[code] = runner.run(f"code{code}", code, vdd, temp, [CODE_WINDOW_US], CODE_STOP_US)[0][0]
+    if needs_neighbour(results[code]):
+        other = neighbour(code, results[code])
+        if other is not None and other not in results:
+            results[other] = runner.run(f"code{other}", other, vdd, temp, [CODE_WINDOW_US], CODE_STOP_US)[0][0]
+    code = closest(results)
 
-    outputs = [sweep[code]]
+    outputs = [results[code]]
     low, high = CROSSING_SUPPLIES
-    for temp in CROSSING_TEMPS:
-        windows = [(SUPPLY_STEP_US - 1.0, SUPPLY_STEP_US), (SUPPLY_STOP_US - 1.0, SUPPLY_STOP_US)]
-        outputs += run_deck(env, root, f"trim_{temp:+.0f}c", low, temp,
-                            f"code {code}, {low} then {high} V, {temp:g} C", [code], windows,
-                            SUPPLY_STEP_US, round(high - low, 3), SUPPLY_STOP_US)
-    print(f"trim: outputs {' '.join(f'{v:.4f}' for v in outputs)}", file=sys.stderr)
+    for crossing_temp in CROSSING_TEMPS:
+        means, _ = runner.run(f"crossing{crossing_temp:+.0f}c", code, low, crossing_temp, CROSSING_WINDOWS_US,
+                              CROSSING_STOP_US, t_supply_us=SUPPLY_STEP_US, dvdd=round(high - low, 3))
+        outputs += means
+    for line in runner.log:
+        print(f"trim: {line}", file=sys.stderr)
+    print(f"trim: tap ratios {' '.join(f'{r:.5f}' for r in ratios)}", file=sys.stderr)
     print(f"code = {code}")
-    print(f"vout_err_pct = {error_pct(outputs):.3f}")
+    print(f"runs = {len(runner.log)}")
+    print(f"run_falls = {runner.falls}")
+    print(f"drift_mv = {1e3 * max(runner.drifts):.4f}")
+    print(f"vout_err_pct = {error_pct(outputs):.4f}")
 
 
 if __name__ == "__main__":

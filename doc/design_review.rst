@@ -56,8 +56,9 @@ Plan of record
      - A soft start released by PD runs ahead of the pump, so VOUT heads for
        3.5 to 3.9 V at wake.
      - serious
-     - RUN waits for the counter and BIAS_OK, REFSS ramps from 0 after RUN, and
-       the amplifier starts with FB above REFSS.
+     - RUN waits for the counter and BIAS_OK. The soft start from 0 V that
+       this row first planned was replaced by the hold loop of findings 12
+       and 19.
      - ``wake`` prints the VOUT peak at every corner; ``stress`` covers cold
        and warm wake
    * - 6
@@ -69,9 +70,13 @@ Plan of record
      - Deep n-well on VOUT forward-biases the p-well junction in PD and at
        every cold start.
      - serious
-     - Deep n-well on VDD; the kit's p-well/deep n-well and deep
-       n-well/substrate diodes are in the doubler's netlist.
-     - ``stress`` (power-up and wake); LVS of the drawn core
+     - Deep n-well on VDD. The kit's p-well/deep n-well and deep
+       n-well/substrate diodes stall ngspice in the macro, so they are out of
+       the simulated doubler and the stress bench's VREG - VDD stands in for
+       them (finding 17).
+     - ``stress`` (power-up and wake); LVS of the drawn core ties the deep
+       n-well to VDD and the p-well to VREG, but Magic extracts no device for
+       either junction, so LVS does not check them
    * - 8
      - PD as the only reset lets the flops power up at random on a supply ramp
        with PD low.
@@ -97,8 +102,11 @@ Plan of record
        model's pump resistance.
      - fault entry, with the model
 
-Second reading of the plan
---------------------------
+Review of the first cut
+-----------------------
+
+The first cut of the whole macro was read cell by cell and run at tt with the
+regulation nodes saved. The plan was fixed where it was at fault.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +118,79 @@ Second reading of the plan
      - Fix
      - Covered by
    * - 12
-     - With PD holding NG at 0 V, an undegenerated Miller amplifier slews NG
-       at about 0.2 V/us, so when RUN starts the pump about 2 us after PD
-       release the pass device is still fully on and at ff_hot the pump drives
-       VOUT towards 3.96 V.
+     - The wake winds the loop up. With the pass device held off until RUN,
+       the pump drains VREG into the output at RUN (VREG 1.8 to 0.57 V), the
+       amplifier winds NG to a rail once REFSS passes FB, and VOUT overshoots
+       to 2.93 V at tt (3.11 V at ss_cold) and settles 16 us after PD.
      - serious
-     - The amplifier idles until RUN with NG pulled to VDD (pass off), driven
-       by a new logic output IDLE = not RUN; its input pair is degenerated to
-       speed the descent of NG after REFSS crosses FB. A project row holds the
-       wake peak to 2.55 V.
-     - ``wake`` (``wake_peak`` row) at every corner; ``stress``
+     - VOUT is tied to VDD until RUN, REFSS follows FB while RUN is low and
+       rises from there, the amplifier's input range reaches 0.7 V and it
+       slews at least 1 V/us both ways. The hold loop of finding 19 sets NG
+       at RUN.
+     - ``wake`` (``wake_us``, ``vout_peak_v``, ``vreg_min_v``) at every
+       corner, with the project row ``wake_peak`` at 2.55 V; ``stress``
    * - 13
-     - The logic runs on VDD, which is exactly 1.98 V at ff_hot, so any
-       capacitive kick of a switching node above VDD or below VSS puts more
-       than 1.98 V across a 1.8 V device of a standard cell.
+     - Steady-state figures were read inside the wake's tail, so the +4.4%
+       error and the 82.6 mV ripple of the first cut were the wake's, not the
+       loop's.
      - serious
-     - Open. The suggested fix is a logic rail about 0.2 V below VDD with
-       level checks at its boundaries and a flow corner at that voltage.
-     - ``stress`` includes every standard-cell transistor; listed pending
+     - Every steady-state window starts after the wake has ended at that
+       corner, and each deck prints its window's drift (``drift_mv``), held
+       by a project row at 1 mV.
+     - drift rows on ``regulate``, ``ripple``, ``iq``, ``wake``, ``load``,
+       ``loop`` and ``trim``
    * - 14
-     - The model's trim sweep against temperature has neither a bench nor
-       parameters at 27 C and 1.8 V for each process, so a sweep could be
-       flat and still pass ``model_wake``.
+     - Simulation cost: 84 CPU-s per microsecond of macro at tt, three
+       quarters of it in the 350 divider units.
+     - serious
+     - The divider is about 20 kit resistors with their lengths set for the
+       head resistance, and its tap tree takes TRIM directly, so the logic
+       has no decoder.
+     - the side-by-side cost run recorded in ``notes/``; ``.ci/run``'s time
+   * - 15
+     - Loop crossover near 205 kHz at tt and 5 uA, below the planned 300 kHz,
+       so the undershoot is near 75 mV against 80 mV.
+     - serious
+     - Crossover at least 300 kHz at 1 uA and ss_cold through the
+       amplifier's mid-band gain.
+     - ``loop`` (``stability``, ``fc_khz``) and ``load`` at every corner
+   * - 16
+     - Measurements that cannot fail: the startup ramp case was clamped to
+       0 us, and decks printed from failed ``meas`` results.
      - moderate
-     - The model's parameters come from block runs at -40, 27 and 85 C and
-       at the supply limits for each process, and a make target runs the
-       tester and the 16-code sweep on the model.
-     - the model, not built yet; listed pending
+     - The ramp case is timed from the supply at 90% and printed signed;
+       the macro decks write their waveforms and a tested script computes
+       every figure, printing nothing when a vector or window is missing.
+     - ``startup``; ``tests/test_measure.py``
+   * - 17
+     - Nothing checked that the doubler's p-well (VREG) stays below its deep
+       n-well (VDD) once the kit's well diodes were out of the simulation.
+     - moderate
+     - ``stress`` prints the largest VREG - VDD over its cases, held by a
+       project row at 0.4 V.
+     - ``stress``
+   * - 18
+     - Schematics wired by labels only with no symbols and no core schematic,
+       a 1561-line divider with no generator, "mohm" for megaohm, and a
+       configuration comment citing a missing test.
+     - moderate
+     - The divider is short enough to draw by hand; comments say Mohm; the
+       configuration comment is true. A symbol for each cell and the core
+       schematic come with the layout.
+     - reading; LVS of the drawn core
+   * - 23
+     - The logic's state was wrong in the macro runs: under gear with
+       abstol 1e-9 the counter and both synchroniser flops changed state at
+       a falling clock edge with their inputs steady, and RUN fell 4.85 us
+       after it rose.
+     - serious
+     - Solver settings chosen by the ``ctrl`` bench, which compares the kit
+       cells' edge times with the RTL's at the three corners; every macro
+       bench prints ``run_falls``, held at 0 by a project row.
+     - ``ctrl`` (``edge_errors``) at every corner; ``run_falls`` rows
 
-Change: the amplifier idles until RUN
--------------------------------------
+Review of the revised plan
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +201,230 @@ Change: the amplifier idles until RUN
      - Severity
      - Fix
      - Covered by
-   * - 15
+   * - 19
+     - Nothing put NG near the pass device's threshold at RUN, so the pump
+       drives 200 uA into the output and VOUT passes 2.55 V 0.2 us after RUN.
+     - serious
+     - While HOLD is high the amplifier's + input takes 0.96 of VREG, so the
+       amplifier closes a loop around the pass device alone and holds VREG at
+       VDD/2; at RUN the input returns to FB, which equals REFSS.
+     - ``wake`` at every corner
+   * - 20
+     - An ``.ic`` near steady state is a wake of its own, since the operating
+       point has no pump and the amplifier starts at a rail.
+     - serious
+     - Every steady-state bench starts from PD release.
+     - drift rows
+   * - 21
+     - The cost budget is marginal, and the trim search alone costs about
+       90 CPU-minutes.
+     - moderate
+     - Fewer logic cells as well as the divider's cut; the trim bench
+       computes the code from one code-8 run and its tap ratios and confirms
+       it in one run; the supply is stepped within one run at each
+       temperature.
+     - the side-by-side cost note; ``.ci/run``'s printed time
+   * - 22
+     - On a supply ramp-down in PD the pass device cannot discharge VREG
+       below about 0.65 V, which forward-biases the p-well to the deep n-well.
+     - moderate
+     - ``stress`` includes the ramp-down in its VREG - VDD figure; where it
+       misses 0.4 V the case stays pending with its figure.
+     - ``stress``
+
+Review of the revised cells
+---------------------------
+
+Building the revised plan changed it in six places: the divider's taps are
+chosen by a transmission-gate tree that the TRIM pins drive directly, so the
+logic has no decoder; HOLD is the complement of RUN and is high in PD too;
+the amplifier's hold loop has, besides the 1 uA bleed, a pull-down on VREG
+driven by a copy of its second stage; its input clamps are opened in PD; the
+soft start's time constant is about 1.1 us instead of 0.55 us; and every
+macro run uses ``method=gear reltol=1e-4 noopiter``. A reviewer who had no
+part in the change was given the specification and the changed plan, read the
+project's waveforms and made three short runs of its own. The findings, and
+one found while assembling, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The hold state leaves the flying capacitors off their running charge
+       (C1 at VDD, C2 at 0 V), so the first plate edges at RUN draw VREG from
+       1.11 to 0.81 V within 15 ns at tt, the drivers stall, the loop opens
+       the pass device fully and VOUT runs 162 mV above the reference ramp at
+       ss_cold. The slower soft start hid the surge, it did not remove it.
+     - serious
+     - The pump's clock starts four clocks before RUN, while VOUT is still
+       tied to VDD and the hold loop keeps VREG at VDD/2, so that both
+       capacitors reach their running charge before the loop closes.
+     - ``wake`` at every corner (``vout_peak_v``, ``vreg_min_v``); the logic
+       bench checks the four pump pulses up to RUN
+   * - D2
+     - The hold loop was tuned with RUN 2.5 us after PD release, but in the
+       macro RUN comes 1.9 us (tt) to 2.0 us (ss_cold) after it, when VREG
+       is still 0.95 V (0.85 V aimed) at tt and falling at 1.5 V/us at
+       ss_cold, so NG is not at its working point at RUN.
+     - moderate
+     - Open. Gating RUN on the hold loop having settled, or a longer count,
+       are the candidates; the wake meets its rows at every corner meanwhile.
+     - ``wake``; listed in ``signoff/pending`` (``hold-ringing``)
+   * - D3
+     - On a supply ramp-down in PD the tie's gate drive comes from HOLD at
+       VDD level and is lost below about 0.8 V, so VOUT stays 0.75 V above
+       VDD at the end of the ramp at tt and NG falls to -0.44 V.
+     - minor
+     - Open. No overstress was shown (1.93 V at tt); the stress bench runs
+       the ramp-down at every corner.
+     - ``stress`` at every corner; listed in ``signoff/pending``
+       (``pd-ramp-down``)
+   * - D4
+     - In PD the tap held the amplifier's + input at VDD, and the source
+       clamp M32 passed 360 nA from STAGE1 into REFSS and the divider:
+       397 nA of power-down current at tt against 200 nA.
+     - serious
+     - A PD-opened switch in series with each clamp; 39.4 nA at tt.
+     - ``ipd``
+
+Proposed logic rail (not adopted)
+---------------------------------
+
+The overstress row fails on the kit's standard cells, whose stack and latch
+nodes are kicked about 0.45 V past a rail by their own edges. A change was
+proposed that moved the logic to a rail VL made from VREF by a native NMOS
+follower (nfet_03v3_nvt, about 5 pF on VL), with level shifters on VDD for
+RUN, HOLD and READY and VDD-level inputs going straight into the cells. A
+reviewer who had no part in it was given the specification and the proposal
+alone, and showed the cases below with ngspice runs of the kit's cells and a
+stand-in for ctrl (three counter flops, the decoder, the clock gate, a
+synchroniser and one shifter) at the three corners. The change was not
+adopted, and the overstress row stays pending (``logic-rail``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold a 1 um follower drops VL from 1.18 V in PD to 0.96 V at
+       1 uA of clocking current, where the cells' hvt PMOS (threshold 1.03 V)
+       leave the counter stopped after 7 clocks, so RUN never rises. A 10 um
+       device gives 1.00 V at 3 uA and a 30 ns clock-to-Q; no geometry of the
+       native device holds 1.1 V at ss_cold.
+     - serious
+     - Not adopted. A regulated VL of at least 1.28 V at ss_cold is needed.
+     - the reviewer's runs; listed pending (``logic-rail``)
+   * - R2
+     - In PD at ff_hot the follower holds VL at 1.39 to 1.49 V on the cells'
+       estimated 13 nA of leakage, so a kicked stack node puts 1.81 to 1.91 V
+       across a device, and the wide follower that R1 calls for reaches
+       1.99 V.
+     - moderate
+     - Not adopted. The window the cells need (about 1.28 to 1.5 V) must hold
+       at PD leakage and at clocking current.
+     - the reviewer's runs
+   * - R3
+     - A VDD-level input held high on the top NMOS of a stack while the other
+       inputs fall together puts 2.05 V gate to source on and3_1 at ff_hot
+       with VL at 1.25 V (2.01 V on nand2_1, 1.99 V on a flop's D input).
+     - serious
+     - Not adopted. CLK, PD, PG and BIAS_OK must be brought down to VL
+       before any kit cell.
+     - the reviewer's runs
+   * - R4
+     - The level shifter's VL-level inverse is kicked to -0.11 V while its
+       pull-down's drain is at VDD, 2.09 V gate to drain at ff_hot; the
+       shifter did not switch at ss_cold with VL at 0.96 V.
+     - serious
+     - Not adopted. Cascoded pull-downs or 5 V devices, sized at the lowest
+       VL.
+     - the reviewer's runs
+   * - R5
+     - The kit's lowest cell library is ss_n40C_1v28, so the flow's slack at
+       a VL of 0.96 to 1.14 V would describe logic that ngspice shows failing.
+     - moderate
+     - Not adopted. VL at or above 1.28 V at ss_cold.
+     - the reviewer's runs
+   * - R6
+     - The native device's model has bins only at L = 0.5, 0.6 and 0.8 um,
+       so "L = 0.5 um or more" stops ngspice at other lengths.
+     - minor
+     - Not adopted. One binned geometry, repeated for width.
+     - the reviewer's runs
+
+Earlier project reviews
+-----------------------
+
+The rows below come from reviews held within the project before the first
+cut was reviewed. Rows B1 to B4 and C1 concern the first cut's idle scheme
+(the pass device held off from PD release until RUN), which findings 12 and
+19 replaced with the hold loop.
+
+Second reading of the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With PD holding NG at 0 V, an undegenerated Miller amplifier slews NG
+       at about 0.2 V/us, so when RUN starts the pump about 2 us after PD
+       release the pass device is still fully on and at ff_hot the pump drives
+       VOUT towards 3.96 V.
+     - serious
+     - The amplifier idles until RUN with NG pulled to VDD (pass off), driven
+       by a new logic output IDLE = not RUN; its input pair is degenerated to
+       speed the descent of NG after REFSS crosses FB. A project row holds the
+       wake peak to 2.55 V.
+     - ``wake`` (``wake_peak`` row) at every corner; ``stress``
+   * - A2
+     - The logic runs on VDD, which is exactly 1.98 V at ff_hot, so any
+       capacitive kick of a switching node above VDD or below VSS puts more
+       than 1.98 V across a 1.8 V device of a standard cell.
+     - serious
+     - Open. The suggested fix is a logic rail about 0.2 V below VDD with
+       level checks at its boundaries and a flow corner at that voltage.
+     - ``stress`` includes every standard-cell transistor; listed pending
+   * - A3
+     - The model's trim sweep against temperature has neither a bench nor
+       parameters at 27 C and 1.8 V for each process, so a sweep could be
+       flat and still pass ``model_wake``.
+     - moderate
+     - The model's parameters come from block runs at -40, 27 and 85 C and
+       at the supply limits for each process, and a make target runs the
+       tester and the 16-code sweep on the model.
+     - the model, not built yet; listed pending
+
+Change: the amplifier idles until RUN
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
      - Resistors in each source of the input pair sized for Itail/Gm1 = 2 V
        drop 0.9 V each. At ss_cold with both inputs at 1.2 V the tail is left
        with 40 mV and carries half its current; with REFSS at 0 V and FB at
@@ -160,13 +434,13 @@ Change: the amplifier idles until RUN
        which drops no DC voltage; the idle state presets the first stage to
        the side that keeps the pass off.
      - ``ea_open`` slew at ss_cold; ``wake`` at every corner
-   * - 16
+   * - B2
      - The same degeneration multiplies the first stage's mismatch at the
        input by ten: about 21 mV offset sigma against 2 mV.
      - moderate
      - Degenerate only to Itail/Gm1 of 0.5 to 1 V.
      - ``regulate`` and ``trim`` with mismatch samples
-   * - 17
+   * - B3
      - While NG descends the pair is in its linear range, so NG falls at
        (Gm1/Cc) times the input difference; pass turn-on comes 2.7 to 4.1 us
        after RUN and wake at ss_cold is about 8 us, not 6.5 us.
@@ -174,7 +448,7 @@ Change: the amplifier idles until RUN
      - The wake budget uses the linear rate; Itail/Gm1 of 0.5 to 1 V gives the
        same times as 2 V.
      - ``wake`` at ss_cold and ff_hot
-   * - 18
+   * - B4
      - At 1 V/us the amplifier's current exceeds its 6 uA budget (about 9 uA).
      - minor
      - Lower Itail/Gm1 to 0.5 to 1 V, which brings the tail to 1 to 2 uA.
@@ -187,7 +461,7 @@ with VREG at 1.98 V peaks at 1.88 V, and IDLE stays high under every reset.
 Those runs used the reviewer's own device sizes, not the project's cells.
 
 Changes made during the first assembly
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Two further changes were made while the macro was first assembled. Neither
 has had its own review yet, and both stand in ``signoff/pending``.
@@ -201,7 +475,7 @@ has had its own review yet, and both stand in ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
-   * - 19
+   * - C1
      - With the amplifier idle on IDLE, PD left the pass device off and VREG
        floating, so the pump's power-down state had no defined supply.
      - moderate
@@ -209,7 +483,7 @@ has had its own review yet, and both stand in ``signoff/pending``.
        at VDD, as in the plan of record) and HOLD, driven by the logic as
        ``not PD and not RUN``, pulls NG high from PD release until RUN.
      - ``wake`` and ``stress``; the logic bench checks HOLD in every state
-   * - 20
+   * - C2
      - The kit's deep n-well diode models stall ngspice in the whole macro, so
        no macro run finished with them in place.
      - serious

@@ -1,24 +1,20 @@
 module ctrl (
-  input  logic        CLK,
-  input  logic        PD,
-  input  logic        BIAS_OK,
-  input  logic        PG,
-  input  logic [3:0]  TRIM,
-  output logic        READY,
-  output logic        RUN,
-  output logic        HOLD,
-  output logic        CK_RUN,
-  output logic [15:0] SEL
+  input  logic CLK,
+  input  logic PD,
+  input  logic BIAS_OK,
+  input  logic PG,
+  output logic READY,
+  output logic RUN,
+  output logic HOLD,
+  output logic CK_RUN
 );
 
-  localparam int WAKE_CLOCKS = 16;
-
   logic clock;
+  logic wake_clock;
   logic reset_async_n;
   logic [1:0] reset_sync;
-  logic reset_n;
-  logic [4:0] wake_count;
-  logic wake_done;
+  logic [3:0] wake_count;
+  logic pump_q;
   logic run_q;
   logic [1:0] pg_sync;
 
@@ -28,46 +24,64 @@ module ctrl (
   // bias not up counts as reset, so a supply ramp with PD low starts clean
   assign reset_async_n = ~PD & BIAS_OK;
 
-  always_ff @(posedge clock or negedge reset_async_n)
+  // wake clock, stopped once RUN is set
+  // the reset synchroniser shares it with the counter, so that the release and the
+  // first count never race through the gate's insertion delay
+  sky130_fd_sc_hd__dlclkp_1 wake_gate (
+    .CLK (clock),
+    .GATE(~run_q),
+    .GCLK(wake_clock)
+  );
+
+  always_ff @(posedge wake_clock or negedge reset_async_n)
     if (!reset_async_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset_n = reset_sync[1];
+  // wake counter, 16 clocks from the reset release
+  // the pump starts four clocks before RUN, while VOUT is still tied to VDD and the hold loop keeps
+  // VREG at VDD/2, so that its flying capacitors take their running charge before the loop closes
+  always_ff @(posedge wake_clock or negedge reset_sync[1])
+    if (!reset_sync[1]) begin
+      wake_count <= '0;
+      pump_q <= 1'b0;
+      run_q <= 1'b0;
+    end else begin
+      wake_count <= wake_count + 4'd1;
+      pump_q <= wake_count >= 4'd11;
+      run_q <= &wake_count;
+    end
 
-  // wake counter, stops once done to keep the logic quiet
-  assign wake_done = (wake_count == 5'(WAKE_CLOCKS));
+  // outputs sized for tens of fF of macro wire, because HOLD made from RUN by the
+  // smallest cells fell 3.2 ns after its clock edge at ss_cold
+  sky130_fd_sc_hd__and2_2 run_driver (
+    .A(run_q),
+    .B(BIAS_OK),
+    .X(RUN)
+  );
 
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) wake_count <= '0;
-    else if (!wake_done) wake_count <= wake_count + 5'd1;
-
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) run_q <= 1'b0;
-    else run_q <= wake_done;
-
-  assign RUN = run_q & BIAS_OK;
-
-  // pass device held off from PD release until the pump runs
-  assign HOLD = ~PD & ~RUN;
+  sky130_fd_sc_hd__nand2_2 hold_driver (
+    .A(run_q),
+    .B(BIAS_OK),
+    .Y(HOLD)
+  );
 
   // pump clock through the kit's glitch-free gate
   sky130_fd_sc_hd__dlclkp_1 run_gate (
     .CLK (clock),
-    .GATE(run_q),
+    .GATE(pump_q),
     .GCLK(CK_RUN)
   );
 
   // power-good
-  always_ff @(posedge clock or negedge reset_n)
-    if (!reset_n) pg_sync <= 2'b00;
+  always_ff @(posedge clock or negedge reset_sync[1])
+    if (!reset_sync[1]) pg_sync <= 2'b00;
     else pg_sync <= {pg_sync[0], PG};
 
-  assign READY = pg_sync[1] & run_q;
-
-  // trim select
-  always_comb begin
-    SEL = '0;
-    SEL[TRIM] = 1'b1;
-  end
+  sky130_fd_sc_hd__and3_1 ready_driver (
+    .A(pg_sync[1]),
+    .B(run_q),
+    .C(BIAS_OK),
+    .X(READY)
+  );
 
 endmodule

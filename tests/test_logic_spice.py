@@ -48,6 +48,23 @@ def test_pins_follow_the_kit_order_and_supplies_map(tmp_path):
     assert "x2 VSS VSS VDD VDD Y1 open2_LO sky130_fd_sc_hd__conb_1" in text
 
 
+def test_port_order_is_checked(tmp_path):
+    netlist, kit = write(tmp_path, {
+        "u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [2], "Y": [3]}}})
+    assert ".subckt top A Y0 Y1 VDD VSS" in convert(netlist, kit, "top", ["A", "Y0", "Y1"])
+    with pytest.raises(SystemExit):
+        convert(netlist, kit, "top", ["Y0", "Y1", "A"])
+    with pytest.raises(SystemExit):
+        convert(netlist, kit, "top", ["A", "Y0"])
+
+
+def test_logic_netlist_has_the_macro_ports():
+    path = os.path.join(ROOT, "build/spice/ctrl.spice")
+    assert os.path.isfile(path), "build the logic first (make logic)"
+    header = [line for line in open(path) if line.startswith(".subckt")]
+    assert header == [".subckt ctrl CLK PD BIAS_OK PG READY RUN HOLD CK_RUN VDD VSS\n"]
+
+
 def test_unconnected_input_fails(tmp_path):
     netlist, kit = write(tmp_path, {
         "u1": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"Y": [3]}}})

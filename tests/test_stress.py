@@ -95,3 +95,20 @@ def test_read_raw_fails_on_missing_and_garbled_files(tmp_path):
     path.write_text("not a raw file at all\n")
     with pytest.raises(BenchError):
         read_raw(str(path))
+
+
+def test_parameters_with_quoted_expressions_do_not_become_nodes():
+    netlist = """
+.subckt cell A B VSS
+XM1 A B VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' mult=1 m=1
+XR1 A VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=100 mult=1 m=1
+.ends
+"""
+    devices = flatten(parse_subcircuits([netlist]), "xdut", "cell", ["a", "b", "0"])
+    assert devices == [("xdut.xm1", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"])]
+
+
+def test_instance_line_without_model_fails():
+    with pytest.raises(BenchError):
+        parse_subcircuits([".subckt cell A\nXM1 w=1\n.ends\n"])

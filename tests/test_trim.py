@@ -1,72 +1,90 @@
+import numpy as np
 import pytest
 
 from spicerun import BenchError
-from trim import TARGET_V, binary_search, error_pct, header_at
+from trim import (TARGET_V, closest, computed_code, error_pct, header_at, needs_neighbour, neighbour,
+                  predicted_outputs, settled_means, trim_pins)
 
 
-def law(offset_pct):
-    """Output of a part whose untrimmed error is offset_pct, with 0.6% steps."""
-    return lambda code: TARGET_V * (1 + 0.006 * (code - 8) + offset_pct / 100)
+def ideal_ratios():
+    return [0.48 / (1 + 0.006 * (code - 8)) for code in range(16)]
 
 
-@pytest.mark.parametrize("offset, expected", [(0.0, 8), (1.2, 6), (-1.3, 10), (-4.6, 15), (4.9, 0)])
-def test_search_finds_the_closest_code(offset, expected):
-    code, results = binary_search(law(offset))
-    assert code == expected
-    assert len(results) <= 5
+@pytest.mark.parametrize("offset_pct, expected", [(0.0, 8), (1.2, 6), (-1.3, 10), (-4.6, 15), (4.9, 0)])
+def test_code_from_the_centre_run_and_the_ratios(offset_pct, expected):
+    centre = TARGET_V * (1 + offset_pct / 100)
+    predicted = predicted_outputs(centre, ideal_ratios())
+    assert predicted[8] == pytest.approx(centre)
+    assert predicted[9] == pytest.approx(centre * 1.006)
+    assert computed_code(predicted) == expected
 
 
-def test_search_goes_down_for_a_high_part_and_up_for_a_low_one():
-    high, _ = binary_search(law(2.0))
-    low, _ = binary_search(law(-2.0))
+def test_code_goes_down_for_a_high_part_and_up_for_a_low_one():
+    high = computed_code(predicted_outputs(2.55, ideal_ratios()))
+    low = computed_code(predicted_outputs(2.45, ideal_ratios()))
     assert high < 8 < low
+
+
+def test_garbled_ratios_fail():
+    with pytest.raises(BenchError):
+        predicted_outputs(2.5, ideal_ratios()[:15])
+    with pytest.raises(BenchError):
+        predicted_outputs(2.5, [0.96 * r for r in ideal_ratios()[:15]] + [0.0])
+
+
+def test_neighbour_only_past_half_a_step_and_towards_the_target():
+    assert not needs_neighbour(2.5074)
+    assert not needs_neighbour(2.4926)
+    assert needs_neighbour(2.5076)
+    assert needs_neighbour(2.4924)
+    assert neighbour(8, 2.49) == 9
+    assert neighbour(8, 2.51) == 7
+    assert neighbour(15, 2.48) is None
+    assert neighbour(0, 2.52) is None
+
+
+def test_closest_in_both_orders():
+    assert closest({8: 2.511, 9: 2.496}) == 9
+    assert closest({9: 2.496, 8: 2.511}) == 9
+    assert closest({3: 2.488, 4: 2.503}) == 4
+    with pytest.raises(BenchError):
+        closest({})
 
 
 def test_error_is_the_worst_in_both_orders():
     assert error_pct([2.45, 2.52]) == pytest.approx(2.0)
     assert error_pct([2.52, 2.45]) == pytest.approx(2.0)
     assert error_pct([2.56, 2.49]) == pytest.approx(2.4)
-
-
-def test_error_of_nothing_fails():
     with pytest.raises(BenchError):
         error_pct([])
 
 
 def test_header_gets_the_search_point():
-    header = "* ss\n.temp -40\n.param vdd=1.62\n.param vref=1.2\n"
+    header = "* ss\n.option seed=3\n.temp -40\n.param vdd=1.62\n.param vref=1.2\n"
     text = header_at(header, 1.8, 27)
     assert ".temp 27" in text and ".param vdd=1.8" in text and ".param vref=1.2" in text
+    assert ".option seed=3" in text
     with pytest.raises(BenchError):
         header_at("* garbled\n.param vref=1.2\n", 1.8, 27)
 
 
-def test_schedule_sets_each_bit_of_each_code():
-    from trim import CODE_US, WAKE_US, code_schedule
-    text = code_schedule([0, 5, 10], 1.8)
-    lines = text.splitlines()
-    assert len(lines) == 4
-    t1 = f"{WAKE_US + CODE_US:.3f}u"
-    t2 = f"{WAKE_US + 2 * CODE_US:.3f}u"
-    assert f"{t1} 1.8" in lines[0] and f"{t2} 0)" in lines[0]
-    assert f"{t1} 0" in lines[1] and f"{t2} 1.8" in lines[1]
-    assert f"{t1} 1.8" in lines[2] and f"{t2} 0" in lines[2]
-    assert f"{t1} 0" in lines[3] and f"{t2} 1.8" in lines[3]
+def test_trim_pins_set_each_bit():
+    lines = trim_pins(10, 1.8).splitlines()
+    assert lines == ["vtrim0 trim0_source 0 0", "vtrim1 trim1_source 0 1.8",
+                     "vtrim2 trim2_source 0 0", "vtrim3 trim3_source 0 1.8"]
 
 
-def test_windows_end_where_each_code_ends():
-    from trim import AVERAGE_US, CODE_US, WAKE_US, sweep_windows
-    windows = sweep_windows(3)
-    assert windows[0] == pytest.approx((WAKE_US + CODE_US - AVERAGE_US, WAKE_US + CODE_US))
-    assert windows[2][1] == pytest.approx(WAKE_US + 3 * CODE_US)
-
-
-def test_means_read_in_order_and_fail_when_missing_or_garbled():
-    from trim import means
-    assert means("mean1 = 2.49\nmean0 = 2.51\n", 2, "log") == [2.51, 2.49]
+def test_settled_means_of_a_supply_stepped_run():
+    time = np.arange(0, 16e-6 + 0.5e-9, 1e-9)
+    vout = np.where(time < 4e-6, 1.62, 2.48)
+    vout = vout + 0.01 * (time > 12e-6)
+    vectors = {"time": time, "vdd": np.full_like(time, 1.62), "pd": np.where(time < 1e-6, 1.62, 0.0),
+               "vout": vout, "ready": np.where(time > 5e-6, 1.62, 0.0),
+               "xdut.run": np.where(time > 3.5e-6, 1.62, 0.0)}
+    results, falls, end = settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
+    assert [m for m, _ in results] == pytest.approx([2.48, 2.49])
+    assert falls == 0
+    assert end == pytest.approx(5e-6, abs=2e-9)
+    vectors["ready"] = np.where(time > 10e-6, 1.62, 0.0)
     with pytest.raises(BenchError):
-        means("mean0 = 2.51\n", 2, "log")
-    with pytest.raises(BenchError):
-        means("mean0 = 2.5x1\n", 1, "log")
-    with pytest.raises(BenchError):
-        means("mean0 = $&mean0\n", 1, "log")
+        settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))

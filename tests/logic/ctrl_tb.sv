@@ -2,123 +2,190 @@
 
 module ctrl_tb;
 
-  logic        clk = 1'b0;
-  logic        pd = 1'b0;
-  logic        bias_ok;
-  logic        pg = 1'b0;
-  logic [3:0]  trim = 4'd8;
-  logic        ready, run, hold, ck_run;
-  logic [15:0] sel;
+  localparam int WAKE_EDGES = 18;
+  localparam int PUMP_LEAD = 4;
+  localparam int SYNC_EDGES = 2;
+  localparam realtime HALF_PERIOD = 50;
+
+  logic clk = 1'b0;
+  logic pd = 1'bx;
+  logic bias_ok = 1'bx;
+  logic pg = 1'b0;
+  logic ready, run, hold, ck_run;
   int failures = 0;
   int checks = 0;
 
-
   ctrl dut (
-    .CLK(clk), .PD(pd), .BIAS_OK(bias_ok), .PG(pg), .TRIM(trim),
-    .READY(ready), .RUN(run), .HOLD(hold), .CK_RUN(ck_run), .SEL(sel)
+    .CLK(clk), .PD(pd), .BIAS_OK(bias_ok), .PG(pg),
+    .READY(ready), .RUN(run), .HOLD(hold), .CK_RUN(ck_run)
   );
 
-  always #50 clk = ~clk;
+  always #(HALF_PERIOD) clk = ~clk;
 
   task automatic check(input logic condition, input string what);
     checks++;
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0t: %s", $realtime, what);
+      $display("FAIL at %t: %s", $realtime, what);
     end
   endtask
+
+  function automatic logic known();
+    return (^{ready, run, hold, ck_run}) !== 1'bx;
+  endfunction
+
+  // edge counters and pulse widths
+  int clock_edges = 0;
+  int pump_pulses = 0;
+  realtime pump_rise;
+
+  always @(posedge clk) clock_edges++;
+
+  always @(posedge ck_run) begin
+    pump_pulses++;
+    pump_rise = $realtime;
+    check(pd === 1'b0 && bias_ok === 1'b1, "CK_RUN pulsed in PD or without the bias");
+  end
+
+  // every pump pulse is whole unless PD cuts it
+  always @(negedge ck_run)
+    if (!pd) check($realtime - pump_rise > HALF_PERIOD - 2,
+                   $sformatf("CK_RUN pulse of %0.1f ns", $realtime - pump_rise));
+
+  // outputs sampled clear of the clock edges once the supply is up
+  always @(negedge clk) begin
+    #10;
+    if (bias_ok !== 1'bx) begin
+      check(known(), $sformatf("an output is unknown: READY %b RUN %b HOLD %b CK_RUN %b",
+                               ready, run, hold, ck_run));
+      check(hold === ~run, "HOLD is not the complement of RUN");
+      if (ready === 1'b1) check(run === 1'b1, "READY high without RUN");
+    end
+  end
 
   task automatic clocks(input int n);
     repeat (n) @(posedge clk);
     #5;
   endtask
 
-  // no output may be unknown once power is up, sampled clear of the clock edges
-  always @(negedge clk) begin
-    #10;
-    if ((^{ready, run, hold, ck_run, sel}) === 1'bx)
-      check(1'b0, $sformatf("an output is unknown: READY %b RUN %b HOLD %b CK_RUN %b SEL %h",
-                            ready, run, hold, ck_run, sel));
-  end
+  // counts rising edges from now until RUN; the pump's clock starts PUMP_LEAD clocks before RUN,
+  // counting the clock that raises it
+  task automatic expect_wake(input string label);
+    int edges;
+    int pulses;
+    int first_pulse;
+    edges = 0;
+    pulses = pump_pulses;
+    first_pulse = 0;
+    while (run !== 1'b1 && edges < 3 * WAKE_EDGES) begin
+      @(posedge clk);
+      #5 edges++;
+      if (first_pulse == 0 && pump_pulses > pulses) first_pulse = edges;
+    end
+    check(edges == WAKE_EDGES, $sformatf("%s: RUN rose on clock %0d, expected %0d",
+                                         label, edges, WAKE_EDGES));
+    check(hold === 1'b0, $sformatf("%s: HOLD high with RUN", label));
+    check(first_pulse == WAKE_EDGES - PUMP_LEAD + 1,
+          $sformatf("%s: first CK_RUN pulse on clock %0d, expected %0d", label, first_pulse,
+                    WAKE_EDGES - PUMP_LEAD + 1));
+    check(pump_pulses - pulses == PUMP_LEAD,
+          $sformatf("%s: %0d CK_RUN pulses up to RUN, expected %0d", label, pump_pulses - pulses, PUMP_LEAD));
+    check(ck_run === 1'b1, $sformatf("%s: CK_RUN low in the clock's high phase at RUN", label));
+  endtask
 
-  // READY and the pump clock need RUN
-  always @(posedge ready) check(run === 1'b1, "READY rose without RUN");
-  always @(posedge ck_run) check(run === 1'b1, "CK_RUN pulsed without RUN");
+  // held in reset: RUN, READY and CK_RUN low, HOLD high
+  task automatic expect_reset(input string label);
+    check(known(), $sformatf("%s: an output is unknown", label));
+    check(run === 1'b0 && ready === 1'b0 && ck_run === 1'b0 && hold === 1'b1,
+          $sformatf("%s: outputs not in reset", label));
+  endtask
 
+  int pulses;
   int edges;
 
   initial begin
     $timeformat(-9, 1, " ns", 10);
-    // power-up with PD low: the bias output settles low and resets every flop
-    #0.5 bias_ok = 1'b0;
-    #5;
-    check(run === 1'b0 && ready === 1'b0 && ck_run === 1'b0 && hold === 1'b1,
-          "outputs not reset, or pass not held off, while BIAS_OK is low");
+
+    // supply up in PD with the bias output still unknown
+    #1 pd = 1'b1;
+    #19;
+    check(known(), "an output is unknown in PD");
+    expect_reset("PD with BIAS_OK unknown");
+    bias_ok = 1'b0;
+
+    // power-up with PD low and BIAS_OK late
+    @(negedge clk) pd = 1'b0;
+    #5 expect_reset("PD released, bias down");
     clocks(30);
-    check(run === 1'b0, "RUN rose before BIAS_OK");
+    expect_reset("thirty clocks with the bias down");
+    @(negedge clk) #20 bias_ok = 1'b1;
+    expect_wake("late bias");
 
-    // wake: RUN after the reset synchroniser and 16 counted clocks
-    @(negedge clk) bias_ok = 1'b1;
-    edges = 0;
-    while (run !== 1'b1 && edges < 40) begin
-      @(posedge clk);
-      #5 edges++;
-    end
-    check(edges == 19, $sformatf("RUN rose after %0d clocks, expected 19", edges));
-    check(hold === 1'b0, "HOLD high while running");
-    check(ready === 1'b0, "READY high with PG low");
-    @(negedge clk) pg = 1'b1;
-    clocks(1);
-    check(ready === 1'b0, "READY rose before the synchroniser");
-    clocks(1);
-    check(ready === 1'b1, "READY not high two clocks after RUN with PG high");
-
-    // pump clock follows CLK while running
+    // the wake counter stays stopped, and the pump clock follows CLK
+    clocks(40);
+    check(run === 1'b1, "RUN fell while running");
     @(negedge clk) #5 check(ck_run === 1'b0, "CK_RUN high while CLK low");
     @(posedge clk) #5 check(ck_run === 1'b1, "CK_RUN low while CLK high");
 
-    // power-good drop reaches READY through two flops
-    @(negedge clk) pg = 1'b0;
+    // power-good rises and falls through two flops
+    @(negedge clk) #20 pg = 1'b1;
+    clocks(SYNC_EDGES - 1);
+    check(ready === 1'b0, "READY rose before the synchroniser");
     clocks(1);
+    check(ready === 1'b1, "READY not high two clocks after PG");
+    @(negedge clk) #20 pg = 1'b0;
+    clocks(SYNC_EDGES - 1);
     check(ready === 1'b1, "READY fell before the synchroniser");
     clocks(1);
     check(ready === 1'b0, "READY still high two clocks after PG fell");
-    @(negedge clk) pg = 1'b1;
-    clocks(2);
-    check(ready === 1'b1, "READY did not return with PG");
-
-    // power-down stops everything at once
-    #20 pd = 1'b1;
-    #5;
-    check(run === 1'b0 && ready === 1'b0, "PD did not clear RUN and READY");
-    check(hold === 1'b0, "HOLD high in PD");
-    clocks(5);
-    check(ck_run === 1'b0, "CK_RUN runs in PD");
-
-    // second wake counts again from zero, with the pass held off until RUN
-    @(negedge clk) pd = 1'b0;
-    #5 check(hold === 1'b1, "HOLD low after PD release");
-    edges = 0;
-    while (run !== 1'b1 && edges < 40) begin
-      @(posedge clk);
-      #5 edges++;
+    repeat (3) begin
+      @(negedge clk) #20 pg = ~pg;
+      clocks(SYNC_EDGES);
+      check(ready === pg, "READY does not follow PG after two clocks");
     end
-    check(edges == 19, $sformatf("second wake: RUN rose after %0d clocks, expected 19", edges));
+    @(negedge clk) #20 pg = 1'b1;
+    clocks(SYNC_EDGES);
 
-    // bias loss drops RUN at once
-    #20 bias_ok = 1'b0;
-    #5;
-    check(run === 1'b0 && ready === 1'b0, "BIAS_OK low did not clear RUN and READY");
-    @(negedge clk) bias_ok = 1'b1;
+    // pump pulses counted over a known number of clocks
+    pulses = pump_pulses;
+    edges = clock_edges;
     clocks(25);
-    check(run === 1'b1, "no wake after BIAS_OK returned");
+    check(pump_pulses - pulses == clock_edges - edges,
+          $sformatf("%0d CK_RUN pulses in %0d clocks", pump_pulses - pulses, clock_edges - edges));
 
-    // trim decode
-    for (int code = 0; code < 16; code++) begin
-      trim = code[3:0];
-      #5;
-      check(sel == (16'b1 << code), $sformatf("SEL wrong for code %0d", code));
-    end
+    // short PD pulse in the clock's low phase: everything resets, and the wake starts again
+    @(negedge clk) #10 pd = 1'b1;
+    #5 expect_reset("PD pulse");
+    #20 pd = 1'b0;
+    #5 expect_reset("after the PD pulse");
+    expect_wake("after the PD pulse");
+    clocks(SYNC_EDGES);
+    check(ready === 1'b1, "READY did not return after the PD pulse");
+
+    // PD pulse in the clock's high phase cuts the pulse and holds CK_RUN low
+    @(posedge clk) #10 pd = 1'b1;
+    #5 expect_reset("PD in the high phase");
+    pulses = pump_pulses;
+    clocks(5);
+    check(pump_pulses == pulses, "CK_RUN runs in PD");
+    expect_reset("five clocks in PD");
+    @(negedge clk) #10 pd = 1'b0;
+    expect_wake("second wake");
+
+    // bias loss drops RUN at once, and the wake starts from its return
+    @(negedge clk) #20 bias_ok = 1'b0;
+    #5 expect_reset("bias lost");
+    clocks(3);
+    @(negedge clk) #20 bias_ok = 1'b1;
+    expect_wake("bias returned");
+
+    // PD entry with PG high
+    clocks(SYNC_EDGES);
+    check(ready === 1'b1, "READY not back before PD entry");
+    @(negedge clk) #20 pd = 1'b1;
+    #5 expect_reset("PD entry");
+    clocks(5);
+    expect_reset("five clocks after PD entry");
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -12,15 +12,15 @@ VOUT = REFSS / beta(code). The macro runs from a 1.62 to 1.98 V supply between
  VDD ──┬──────────────┬────────────────┬─────────────┐
        │          ┌───┴───┐ NG     ┌───┴───┐         │
  VREF ─┼─►[softstart]─REFSS─►(−) ea├──────►│ pass  ├─ VREG ─┬─────────┐
-       │          │  (+)  │        └───────┘         │    ┌────┴────┐
-       │          └───┬───┘ FB                       │    │ doubler │─ VOUT ─┬─ decap 40p
-       │              └────────────[ divider ]◄─TOP──┼────│         │        ├─ load
-       │      SEL[15:0] ──────────►[ 16 taps ]       │BP1 └─────────┘        │
+       │      ▲   │  (+)  │◄─ VREG └───────┘         │    ┌────┴────┐
+       │      │   └───┬───┘ FB                       │    │ doubler │─ VOUT ─┬─ decap 40p
+       │      FB      └────────────[ divider ]◄─TOP──┼────│         │        ├─ load
+       │   TRIM[3:0] ─────────────►[ tap tree ]      │BP1 └─────────┘        │
        │               TAP96/TAP92 ────┐   ▲         │BP2      ▲             │
        │   ┌─────────┐◄───────────────┘   └─[pdswitch]◄────────┼─────────────┘
- VREF ─┼──►│ pgcomp  ├─ PG ─┐                             ┌────┴────┐
-       │   └─────────┘      ▼                             │ drivers │◄─ CK_RUN
- CLK, PD, TRIM[3:0] ─► [ ctrl ] ─► READY, SEL, CK_RUN, RUN, HOLD (pass off until RUN)
+ VREF ─┼──►│ pgcomp  ├─ PG ─┐          VOUT tied to VDD   ┌────┴────┐
+       │   └─────────┘      ▼          while HOLD          │ drivers │◄─ CK_RUN
+ CLK, PD ─────────► [ ctrl ] ─► READY, RUN, HOLD = not RUN, CK_RUN
  bias: constant-gm cell with BIAS_OK; feeds ea and pgcomp
 ```
 
@@ -32,32 +32,86 @@ VOUT = REFSS / beta(code). The macro runs from a 1.62 to 1.98 V supply between
 | VOUT | output | regulated 2.5 V rail, 40 pF decoupling inside the macro |
 | CLK | input | 10 MHz clock |
 | VREF | input | 1.2 V reference |
-| PD | input | power-down, high stops the macro; static |
-| TRIM0..TRIM3 | input | trim code, 0.6% steps, code 8 is the centre; static |
+| PD | input | power-down, high stops the macro; static, held high until VDD is valid |
+| TRIM0..TRIM3 | input | trim code, 0.6% steps rising with the code, code 8 is the centre; static |
 | READY | output | high once VOUT is above 96% of 2.50 V, low below 92% |
+
+## Operation
+
+In power-down the amplifier holds the pass device on, so VREG sits at VDD,
+pdswitch ties VOUT to VDD and opens the divider, and the bias, comparator and
+soft-start resistor are off. After PD falls the bias starts, the logic counts
+16 clocks after BIAS_OK and then raises RUN. Until RUN (HOLD high) the
+amplifier closes a loop around the pass device alone and holds VREG at VDD/2,
+the pump's own equilibrium with VOUT at VDD, while REFSS follows FB. At RUN the
+pump starts, the amplifier's input returns to FB and REFSS charges from FB's
+level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from
-`signoff sim signoff/boost.toml BENCH` at the corner named. The whole sign-off
-has not yet been run across every corner; rows not met or not run are listed
-in `signoff/pending`.
+Every figure below comes from the whole `signoff run signoff/boost.toml`
+that `.ci/run` made in a clean clone at the end of this revision's work, read
+from `build/signoff/boost/spec/values.csv` and the benches' logs. The blocks
+are simulated as schematics, except the drawn core (drivers, doubler and pass
+device), which is simulated as its extracted layout (capacitance only). The
+rows not met or not built are listed with their reasons in `signoff/pending`.
 
-| row | limit | bench, corner | figure |
-|---|---|---|---|
-| output error at code 8 | 2% (typical), 4.5% | regulate, tt | 4.40% (2.61 V, READY high), missed |
-| output error at code 8, ss_cold | 4.5% | regulate, ss_cold | 20.6% (3.01 V), missed |
-| ripple, 5 uA | 20 mV | ripple, tt | 82.6 mV peak to peak, missed |
-| input current, 5 uA load | 70 uA | iq, tt | 21.3 uA (VOUT averaged 2.40 V in that run) |
-| power-down current, no load | 200 nA | ipd, tt | 37.7 nA (VDD and VREF) |
-| READY rising threshold | 95 to 97% | pg, tt / ss_cold / ff_hot | 95.97 / 95.97 / 95.93% |
-| READY falling threshold | 91 to 93% | pg, tt / ss_cold / ff_hot | 91.75 / 91.76 / 91.73% |
-| READY thresholds, 5 mismatch samples | as above | pg, tt | rise 95.59 to 96.40%, fall 91.39 to 92.25% |
-| bias start-up | 2 us | startup, tt / ss_cold / ff_hot | 0.45 / 1.23 / 0.39 us |
-| logic bench failures | 0 | logic (Icarus, RTL and gates) | 0 of 50 checks |
+| figure | limit | tt | ss_cold | ff_hot | 5 samples at tt | bench |
+|---|---|---|---|---|---|---|
+| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.029 | 0.095 | 0.040 | 0.44 to 1.15 | regulate |
+| trimmed error across supply and temperature (%) | 2 | 0.079 | 0.191 | 0.062 | 0.09 to 0.19 | trim |
+| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.74 | 2.85 | 1.49 | | ripple |
+| wake-up, PD release to VOUT within 2% with READY high (us) | 10 | 4.21 | 4.96 | 3.55 | | wake |
+| VOUT peak at wake (V) | 2.55 (project) | 2.502 | 2.505 | 2.502 | | wake |
+| load step 1 to 5 uA, undershoot (mV) | 80 | 23.5 | 21.5 | 24.5 | | load |
+| load step, overshoot on recovery (mV) | 20 | 0.38 | 0.44 | 0.23 | | load |
+| load step, settling to 10 mV (us) | 5 | 1.45 | 0.96 | 1.40 | | load |
+| input current with the 5 uA load (uA) | 70 | 25.4 | | | | iq |
+| power-down current, VDD and VREF (nA) | 200 | 39.4 | | | | ipd |
+| largest voltage on a 1.8 V device (V) | 1.98 | 2.27 | 2.02 | 2.36 | | stress (missed, pending) |
+| largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.30 | 0.07 | | stress |
+| READY rising threshold (% of 2.50 V) | 95 to 97 | 96.00 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
+| READY falling threshold (% of 2.50 V) | 91 to 93 | 91.98 | 91.98 | 91.96 | 91.72 to 92.38 | pg |
+| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.5 | 65.6 | 63.7 | | loop |
+| loop crossover at 1 uA (kHz) | 300 (plan) | 406 | 436 | 419 | | loop |
+| loop crossover at 5 uA (kHz) | 1000 (plan) | 647 | 683 | 636 | | loop |
+| bias start-up (us) | 2 | 0.45 | 1.23 | 0.39 | | startup |
+| logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 | | ctrl |
+| logic bench failures (RTL and gates, Icarus) | 0 | 0 | | | | logic |
 
-The pg bench feeds the comparator's bias pin from a 0.25 uA bench current in
-place of the bias cell.
+The steady-state figures are read over 11.5 to 13.5 us, after the wake has
+ended at every corner, and each bench prints the drift over its window (at
+most 0.87 mV, at ss_cold). The loop bench reads its tones over 16 to 21 us at
+1 uA and 27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With
+the extracted core the loop's crossover at 1 uA is 406 kHz at tt, against
+290 kHz from the same bench with the core's schematic, because the wiring of
+the plates and drivers adds about 2.4 uA of switching current from VREG,
+which raises the pass device's transconductance at light load
+(`notes/loop-crossover-extracted-core.md`). The real-number model and the logic's OpenROAD flow are not
+built yet, so their rows are pending.
+
+## Layout
+
+The core is drawn by the Magic script `layout/core.tcl` (`make layout`
+writes `build/layout/core.gds`) and checked by `signoff/core.toml`. It is
+150 x 118.4 um (17,760 um2). The two flying capacitors, each four 28 x 28 um
+MiM units, sit side by side at the top, mirrored about the cell's centre line,
+over the doubler's two mirrored branches; the doubler's NMOS sit in a p-well
+on VREG inside a deep n-well tied to VDD, and its PMOS in an n-well on VOUT.
+The drivers' two chains are mirrored about the same line, with the pass
+device in the deep n-well's VDD ring and the VREG MOS capacitors on either
+side.
+
+![core layout](doc/core_layout.png)
+
+In the same clean-clone run, `signoff run signoff/core.toml` found zero DRC
+errors (the kit's KLayout deck and Magic's rules) and an LVS match, and
+passed its one row, the pump's output resistance read by `benches/core_rout.sp`
+on the extracted core with VREG near 1.27 V: 4.80 kohm at tt, 5.55 kohm at
+ss_cold and 4.98 kohm at ff_hot, against 10 kohm. Its planted fault, a flying
+capacitor's top-plate via left out, fails LVS. Magic extracts no device for
+the p-well to deep n-well and deep n-well to substrate junctions, so LVS does
+not check them.
 
 ## Use
 
@@ -66,11 +120,12 @@ from PD release to steady state, and prints VOUT and READY. `make check` runs
 the scripts' tests and then the sign-off.
 
 The sign-off tool `signoff` must be installed. `make check` runs
-`signoff run signoff/boost.toml`, and only a last line of `SIGNOFF PASS` means
-that the macro is signed off. Rows that are not met yet, and parts not built
+`signoff run signoff/boost.toml` for the macro and then
+`signoff run signoff/core.toml` for the drawn core, and only a last line of
+`SIGNOFF PASS` from each means that it is signed off. Rows that are not met yet, and parts not built
 yet, are listed with their reasons in `signoff/pending`, which `.ci/run`
 prints first.
 
-Tools used: ngspice, xschem, Yosys, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`, plus Debian's python3 with numpy and pytest, which `.ci/run`
-installs.
+Tools used: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout
+and the SKY130 kit under `$PDK_ROOT`, plus Debian's python3 with numpy and
+pytest, which `.ci/run` installs.
