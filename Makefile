@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist logic logic-bench layout layout-png test sim check clean
+.PHONY: all netlist logic logic-bench flow layout layout-png test sim check clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -50,6 +50,10 @@ logic-bench: build/logic/ctrl.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/gate_tb.vvp -s ctrl_tb $(KIT_VERILOG) build/logic/ctrl.v tests/logic/ctrl_tb.sv
 	vvp -n build/logic/rtl_tb.vvp | grep -v finish
 	vvp -n build/logic/gate_tb.vvp | grep -v finish
+
+# the logic through the kit's stock OpenROAD flow, under build/flow
+flow:
+	bash flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests
