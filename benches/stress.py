@@ -147,6 +147,8 @@ def main():
     with open(deck, "w") as handle:
         handle.write("withy-boost stress: every 1.8 V device over wake, load step, PD entry and ramp-down\n")
         handle.write(f".include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n")
+        # the kicks that this bench reads last a few ns, so it keeps the default truncation tolerance
+        handle.write(".option trtol=7\n")
         for path in sources[1:]:
             handle.write(f".include {path}\n")
         handle.write(SCENARIO)
