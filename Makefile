@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist logic logic-bench flow layout layout-png test sim check clean
+.PHONY: all netlist logic logic-bench flow layout layout-png plots test sim check clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -54,6 +54,15 @@ logic-bench: build/logic/ctrl.v
 # the logic through the kit's stock OpenROAD flow, under build/flow
 flow:
 	bash flow/run.sh
+
+# datasheet plots of the wake at three corners and the load step at tt
+# matplotlib comes from Debian's python3-matplotlib. CI makes no plots, so .ci/run does not install it.
+PLOT_PYTHON ?= /usr/bin/python3
+
+plots: all layout
+	signoff sim signoff/boost.toml wake --corner tt,ss_cold,ff_hot --samples 0 -j 2
+	signoff sim signoff/boost.toml load --corner tt --samples 0
+	$(PLOT_PYTHON) scripts/plots.py
 
 test: all
 	$(PYTHON) -m pytest -q tests
