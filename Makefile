@@ -44,12 +44,15 @@ build/spice/ctrl.spice: build/logic/ctrl.json scripts/logic_spice.py
 	@mkdir -p build/spice
 	$(PYTHON) scripts/logic_spice.py --ports "$(CTRL_PORTS)" build/logic/ctrl.json $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
-# the bench prints its own failure count, once on the RTL and once on the gates
+# each bench prints its own failure count: the reset test on the RTL and on the gates, then the
+# bench around the model, whose expected input errors are left out of the output
 logic-bench: build/logic/ctrl.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/rtl_tb.vvp -s ctrl_tb $(KIT_VERILOG) rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/gate_tb.vvp -s ctrl_tb $(KIT_VERILOG) build/logic/ctrl.v tests/logic/ctrl_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 '-DBOOST_PARAMS="params/tt.svh"' -I model -o build/logic/model_tb.vvp -s model_tb $(KIT_VERILOG) rtl/ctrl.sv model/boost.sv tests/logic/model_tb.sv
 	vvp -n build/logic/rtl_tb.vvp | grep -v finish
 	vvp -n build/logic/gate_tb.vvp | grep -v finish
+	vvp -n build/logic/model_tb.vvp | grep -v -e finish -e '^ERROR: model/boost.sv' -e '^ *Time: '
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,205 @@
+`timescale 1ns / 1ps
+
+`ifndef BOOST_PARAMS
+`define BOOST_PARAMS "params/tt.svh"
+`endif
+
+module boost_model (
+  input  real        VDD,
+  input  real        TEMP,
+  input  real        ILOAD,
+  input  logic [3:0] TRIM,
+  input  logic       PD,
+  input  logic       CLK,
+  output real        VOUT,
+  output logic       READY
+);
+
+`include `BOOST_PARAMS
+
+  localparam real TARGET_V = 2.50;
+  localparam real VDD_MIN = 1.62;
+  localparam real VDD_MAX = 1.98;
+  localparam real TEMP_MIN = -40.0;
+  localparam real TEMP_MAX = 85.0;
+  localparam real PI = 3.14159265358979;
+  localparam real CVREG_F = 5e-12;
+  localparam real STEP_NS = 5.0;
+  localparam real STEP_S = STEP_NS * 1e-9;
+  localparam logic [63:0] NOT_A_NUMBER = 64'h7FF8_0000_0000_0000;
+
+  logic bias_ok;
+  logic pg = 1'b0;
+  logic ready_logic, run, hold, ck_run;
+  int errors = 0;
+
+  // PD reaches the logic 1 ns late, so that a level given at time zero still gives the
+  // asynchronous reset a falling edge after the flops are waiting for it
+  wire pd_logic;
+  assign #1 pd_logic = PD;
+
+  ctrl logic_block (
+    .CLK(CLK), .PD(pd_logic), .BIAS_OK(bias_ok), .PG(pg),
+    .READY(ready_logic), .RUN(run), .HOLD(hold), .CK_RUN(ck_run)
+  );
+
+  // input checks
+  logic supply_valid, temp_valid, code_valid, pd_valid, inputs_valid;
+  string complaint;
+
+  always_comb begin
+    supply_valid = VDD >= VDD_MIN && VDD <= VDD_MAX;
+    temp_valid = TEMP >= TEMP_MIN && TEMP <= TEMP_MAX;
+    code_valid = !$isunknown(TRIM);
+    pd_valid = !$isunknown(PD);
+    inputs_valid = supply_valid && temp_valid && code_valid && pd_valid;
+  end
+
+  always @(inputs_valid, supply_valid, temp_valid, code_valid, pd_valid)
+    if (!inputs_valid) begin
+      complaint = "";
+      if (!supply_valid) complaint = {complaint, $sformatf(" supply %0.3f V outside 1.62 to 1.98 V;", VDD)};
+      if (!temp_valid) complaint = {complaint, $sformatf(" temperature %0.1f C outside -40 to 85 C;", TEMP)};
+      if (!code_valid) complaint = {complaint, $sformatf(" trim code %b is not a number;", TRIM)};
+      if (!pd_valid) complaint = {complaint, $sformatf(" PD is %b;", PD)};
+      errors++;
+      $error("boost_model:%s READY held low and VOUT not a number", complaint);
+    end
+
+  // block equations
+  function automatic real beta(input logic [3:0] code);
+    return divider_ratio(code);
+  endfunction
+
+  function automatic real ea_offset(input real supply, input real temperature);
+    return EA_OFFSET_V + EA_OFFSET_PER_C * (temperature - CORNER_TEMP_C) + EA_OFFSET_PER_V * (supply - CORNER_VDD_V);
+  endfunction
+
+  function automatic real pump_rout(input real vreg);
+    real rout;
+    rout = PUMP_ROUT_LOW_OHM + (PUMP_ROUT_HIGH_OHM - PUMP_ROUT_LOW_OHM)
+           * (vreg - PUMP_VREG_LOW_V) / (PUMP_VREG_HIGH_V - PUMP_VREG_LOW_V);
+    return rout > PUMP_ROUT_FLOOR_OHM ? rout : PUMP_ROUT_FLOOR_OHM;
+  endfunction
+
+  function automatic real pass_current(input real output_current);
+    return 2.0 * output_current + PUMP_DRIVE_A;
+  endfunction
+
+  function automatic real vreg_max(input real supply, input real output_current);
+    return supply - pass_current(output_current) * PASS_RON_OHM;
+  endfunction
+
+  function automatic real pass_gm(input real output_current);
+    return PASS_GM_S * (pass_current(output_current) / PASS_GM_CURRENT_A) ** PASS_GM_EXPONENT;
+  endfunction
+
+  function automatic real crossover_hz(input logic [3:0] code, input real output_current);
+    return 2.0 * beta(code) * EA_MID_GAIN * pass_gm(output_current) / (2.0 * PI * (CVREG_F + 4.0 * COUT_F));
+  endfunction
+
+  function automatic real ripple_pp(input real output_current, input real clock_hz);
+    return RIPPLE_SHARE * output_current / (2.0 * clock_hz * COUT_F) + RIPPLE_FIXED_V;
+  endfunction
+
+  // output level that the pump can reach at this load, once VREG is at its ceiling
+  function automatic real headroom_limit(input real supply, input real output_current);
+    real vreg;
+    vreg = vreg_max(supply, output_current);
+    return 2.0 * vreg - output_current * pump_rout(vreg);
+  endfunction
+
+  // clock period from the last two rising edges
+  realtime last_clock = 0;
+  real clock_hz = 10e6;
+
+  always @(posedge CLK) begin
+    if (last_clock > 0 && $realtime > last_clock) clock_hz = 1e9 / ($realtime - last_clock);
+    last_clock = $realtime;
+  end
+
+  realtime last_pump_edge = 0;
+
+  always @(ck_run) last_pump_edge = $realtime;
+
+  // state
+  real bias_time = 0.0;
+  real refss = 0.0;
+  real fb = 0.0;
+  real vout_loop = 0.0;
+  real integral = 0.0;
+  real output_current, target, demand, pump_current, pump_ceiling, slew_limit, wc, ripple;
+  real vreg_top;
+
+  initial VOUT = $bitstoreal(NOT_A_NUMBER);
+
+  initial forever begin
+    #(STEP_NS);
+
+    // bias start
+    if (PD === 1'b0 && supply_valid) bias_time += STEP_S;
+    else bias_time = 0.0;
+    bias_ok = bias_time >= BIAS_START_S;
+
+    // loop and pump; in PD and HOLD the output is tied to VDD, and in PD the divider is open
+    if (!inputs_valid) begin
+      vout_loop = VDD;
+      integral = 0.0;
+    end else if (PD === 1'b1) begin
+      output_current = ILOAD;
+      vout_loop = VDD - output_current * TIE_OHM;
+      integral = output_current;
+    end else if (hold !== 1'b0) begin
+      output_current = ILOAD + VDD / STRING_OHM;
+      vout_loop = VDD - output_current * TIE_OHM;
+      integral = output_current;
+    end else begin
+      output_current = ILOAD + vout_loop / STRING_OHM;
+      target = vout_loop + (refss + ea_offset(VDD, TEMP) - fb) / beta(TRIM);
+      wc = 2.0 * PI * crossover_hz(TRIM, output_current);
+      slew_limit = COUT_F * EA_SLEW_V_PER_S / (beta(TRIM) * EA_MID_GAIN);
+      demand = COUT_F * wc * (target - vout_loop);
+      if (demand > slew_limit) demand = slew_limit;
+      if (demand < -slew_limit) demand = -slew_limit;
+
+      // the pump only sources, and no more than its headroom allows
+      vreg_top = vreg_max(VDD, output_current);
+      pump_ceiling = (2.0 * vreg_top - vout_loop) / pump_rout(vreg_top);
+      pump_current = integral + demand;
+      if (pump_current > pump_ceiling) pump_current = pump_ceiling;
+      if (pump_current < 0.0) pump_current = 0.0;
+
+      vout_loop += (pump_current - output_current) * STEP_S / COUT_F;
+      integral += COUT_F * wc * 2.0 * PI * EA_ZERO_HZ * (target - vout_loop) * STEP_S;
+
+      // the amplifier's output stops at its rails, so the integral stops with the pump's range
+      if (integral > pump_ceiling) integral = pump_ceiling;
+      if (integral < 0.0) integral = 0.0;
+    end
+
+    // divider: open in PD, and behind pdswitch its tap lags TOP
+    if (PD !== 1'b0 || !inputs_valid) fb = 0.0;
+    else fb += (beta(TRIM) * (vout_loop - switch_drop(vout_loop)) - fb) * (1.0 - $exp(-STEP_S / DIVIDER_TAU_S));
+
+    // soft-start reference: follows FB until RUN, then charges towards VREF
+    if (PD !== 1'b0 || !supply_valid || !code_valid) refss = 0.0;
+    else if (run !== 1'b1) refss = fb;
+    else refss += (VREF_V - refss) * (1.0 - $exp(-STEP_S / SOFTSTART_TAU_S));
+
+    // ripple: a sawtooth restarted at every pump clock edge
+    if (inputs_valid && run === 1'b1 && ck_run !== 1'bx) begin
+      ripple = ripple_pp(output_current, clock_hz) * (0.5 - ($realtime - last_pump_edge) * 1e-9 * 2.0 * clock_hz);
+      if (ripple < -0.5 * ripple_pp(output_current, clock_hz)) ripple = -0.5 * ripple_pp(output_current, clock_hz);
+    end else ripple = 0.0;
+
+    VOUT = inputs_valid ? vout_loop + ripple : $bitstoreal(NOT_A_NUMBER);
+
+    // power-good comparator, off in PD and without the bias
+    if (PD !== 1'b0 || !bias_ok || !inputs_valid) pg = 1'b0;
+    else if (VOUT >= PG_RISE_V) pg = 1'b1;
+    else if (VOUT < PG_FALL_V) pg = 1'b0;
+  end
+
+  assign READY = inputs_valid ? ready_logic : 1'b0;
+
+endmodule

@@ -1,0 +1,207 @@
+#!/usr/bin/env python3
+"""Trim tester on the real-number model: the code picked at 27 C and 1.8 V, then the 16-code sweep."""
+
+import argparse
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from model import compile_model  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+TARGET_V = 2.50
+STEP = 0.006
+CENTRE_CODE = 8
+SEARCH_STEPS = (4, 2, 1, 0)
+SEARCH_POINT = (1.8, 27.0)
+SUPPLIES = (1.62, 1.8, 1.98)
+TEMPS = (-40.0, -15.0, 10.0, 27.0, 60.0, 85.0)
+LOAD = 5e-6
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COMMAND = "make trim-sweep"
+
+
+class TrimMiss(RuntimeError):
+    pass
+
+
+def search(measure):
+    """Binary search from the centre code in four measurements, then the neighbour towards 2.50 V.
+
+    Returns the code closest to 2.50 V and every measured {code: vout}."""
+    measured = {}
+    code = CENTRE_CODE
+    for step in SEARCH_STEPS:
+        measured[code] = measure(code)
+        if step:
+            code += step if measured[code] < TARGET_V else -step
+    other = code + 1 if measured[code] < TARGET_V else code - 1
+    if 0 <= other <= 15 and other not in measured:
+        measured[other] = measure(other)
+    best = min(measured, key=lambda c: abs(measured[c] - TARGET_V))
+    return best, measured
+
+
+def check_reach(best, measured):
+    """The trim reaches 2.50 V when the best code is within half a step of it."""
+    miss = measured[best] - TARGET_V
+    if abs(miss) > 0.5 * STEP * TARGET_V:
+        raise TrimMiss(f"best code {best} gives {measured[best]:.4f} V, {1e3 * miss:+.1f} mV from 2.50 V, "
+                       f"more than half a step")
+    return miss
+
+
+def parse_points(text, expected):
+    """Rows (code, supply, temperature, load, vout, ready, errors) from the testbench's "point" lines."""
+    rows = []
+    for line in text.splitlines():
+        if not line.startswith("point "):
+            continue
+        fields = line.split()[1:]
+        if len(fields) != 7:
+            raise BenchError(f"garbled point line: {line}")
+        code, supply, temp, load, vout, ready, errors = fields
+        rows.append((int(code), float(supply), float(temp), float(load), float(vout), int(ready), int(errors)))
+    if len(rows) != expected:
+        raise BenchError(f"the model measured {len(rows)} points, not {expected}")
+    if rows[-1][6]:
+        raise BenchError(f"the model reported {rows[-1][6]} input errors")
+    if any(vout != vout for *_, vout, _, _ in rows):
+        raise BenchError("the model's output is not a number")
+    return rows
+
+
+class Model:
+    def __init__(self, params, work):
+        if not os.path.isfile(params):
+            raise BenchError(f"missing model parameters {params}: run the model bench at that corner")
+        os.makedirs(work, exist_ok=True)
+        self.work = work
+        self.executable = os.path.join(work, "measure.vvp")
+        compile_model(ROOT, work, os.path.abspath(params), os.path.join(ROOT, "model/measure_tb.sv"),
+                      self.executable)
+        self.runs = 0
+
+    def measure(self, points):
+        self.runs += 1
+        path = os.path.join(self.work, f"points{self.runs}.txt")
+        with open(path, "w") as handle:
+            for code, supply, temp in points:
+                handle.write(f"{code} {supply} {temp} {LOAD}\n")
+        result = subprocess.run(["vvp", "-n", self.executable, f"+points={path}"], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise BenchError(f"the model run failed: {result.stderr.strip()[:300]}")
+        return parse_points(result.stdout, len(points))
+
+    def vout(self, code, supply, temp):
+        return self.measure([(code, supply, temp)])[0][4]
+
+
+def sweep(model):
+    points = [(code, supply, temp) for supply in SUPPLIES for temp in TEMPS for code in range(16)]
+    return {(row[0], row[1], row[2]): row[4] for row in model.measure(points)}
+
+
+def worst_error_pct(table, code):
+    return max(abs(table[(code, s, t)] / TARGET_V - 1) * 100 for s in SUPPLIES for t in TEMPS)
+
+
+def write_document(path, results, transistor_codes):
+    lines = ["# Trim sweep on the model", "",
+             "These results come from the real-number model (`model/boost.sv`) with the parameters that the "
+             "model bench took from block runs at each corner (`model/params/`), not from transistors. "
+             f"They were made by `{COMMAND}`, which runs `scripts/trim_sweep.py`. The load is 5 uA, and each "
+             "output is the mean over 2 us, 12 us after PD release.", "",
+             "## Code picked at 27 C and 1.8 V", "",
+             "The code is picked by a 4-step binary search from code 8 and a look at the neighbouring code, "
+             "keeping the code closest to 2.50 V. The error is the worst over 1.62, 1.8 and 1.98 V and "
+             f"{', '.join(f'{t:g}' for t in TEMPS)} C with that code.", "",
+             "| corner | codes measured | code picked | VOUT at 27 C, 1.8 V (V) | worst error (%) | code from the transistors' trim bench |",
+             "|---|---|---|---|---|---|"]
+    for corner, result in results.items():
+        measured = ", ".join(f"{c}" for c in result["measured"])
+        transistor = transistor_codes.get(corner, "not run")
+        lines.append(f"| {corner} | {measured} | {result['code']} | {result['vout']:.4f} | "
+                     f"{worst_error_pct(result['table'], result['code']):.3f} | {transistor} |")
+    lines += ["", "The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run for this "
+              "comparison, so its codes are left open.", "",
+              "## Output range of every code", "",
+              "Each cell gives the lowest and highest mean output (V) of the code over the three supplies and the "
+              "six temperatures.", "",
+              "| code | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+    for code in range(16):
+        cells = []
+        for result in results.values():
+            values = [result["table"][(code, s, t)] for s in SUPPLIES for t in TEMPS]
+            cells.append(f"{min(values):.4f} to {max(values):.4f}")
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    lines += ["", "![VOUT against temperature](trim_sweep.png)", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def write_plot(path, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, len(results), figsize=(9, 3), dpi=80, sharey=True, squeeze=False)
+    axes = axes[0]
+    for axis, (corner, result) in zip(axes, results.items()):
+        table = result["table"]
+        for code in range(16):
+            axis.plot(TEMPS, [table[(code, 1.8, t)] for t in TEMPS], color="0.8", linewidth=0.6)
+        for supply, style in zip(SUPPLIES, (":", "-", "--")):
+            axis.plot(TEMPS, [table[(result["code"], supply, t)] for t in TEMPS], style, color="C0",
+                      label=f"code {result['code']}, {supply:g} V")
+        axis.axhspan(0.98 * TARGET_V, 1.02 * TARGET_V, color="C2", alpha=0.1)
+        axis.set_title(f"{corner} (model)", fontsize=9)
+        axis.set_xlabel("temperature (C)", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("VOUT (V)", fontsize=8)
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="one parameter file in place of the three corners' (a test case)")
+    parser.add_argument("--doc", help="Markdown results")
+    parser.add_argument("--plot", help="PNG plot")
+    parser.add_argument("--work", default=os.path.join(ROOT, "build", "trim_sweep"))
+    args = parser.parse_args(argv[1:])
+
+    corners = {"case": args.params} if args.params else {
+        corner: os.path.join(ROOT, "model", "params", f"{corner}.svh") for corner in CORNERS}
+    results = {}
+    for corner, params in corners.items():
+        model = Model(params, os.path.join(args.work, corner))
+        supply, temp = SEARCH_POINT
+        code, measured = search(lambda c: model.vout(c, supply, temp))
+        try:
+            miss = check_reach(code, measured)
+        except TrimMiss as error:
+            print(f"trim_sweep: {corner}: {error}", file=sys.stderr)
+            return 1
+        print(f"{corner}: code {code}, {measured[code]:.4f} V ({1e3 * miss:+.1f} mV), measured "
+              f"{' '.join(f'{c}:{v:.4f}' for c, v in measured.items())}")
+        table = sweep(model)
+        results[corner] = {"code": code, "vout": measured[code], "measured": list(measured), "table": table}
+        print(f"{corner}: worst error across supply and temperature {worst_error_pct(table, code):.3f} %")
+    if args.doc:
+        write_document(args.doc, results, {})
+    if args.plot:
+        write_plot(args.plot, results)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except BenchError as error:
+        print(f"trim_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
