@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist logic logic-bench layout layout-png test sim check clean
+.PHONY: all netlist logic logic-bench trim-sweep layout layout-png test sim check clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -53,6 +53,13 @@ logic-bench: build/logic/ctrl.v
 	vvp -n build/logic/rtl_tb.vvp | grep -v finish
 	vvp -n build/logic/gate_tb.vvp | grep -v finish
 	vvp -n build/logic/model_tb.vvp | grep -v -e finish -e '^ERROR: model/boost.sv' -e '^ *Time: '
+
+# the trim tester on the model, at the corners whose parameters the model bench wrote; its plot needs
+# matplotlib (Debian's python3-matplotlib), which CI does not install because this target is not in CI
+# the transistors' codes, where their trim bench was run, go in as TRANSISTOR_CODES="tt=8 ss_cold=9"
+TRANSISTOR_CODES ?=
+trim-sweep:
+	$(PYTHON) scripts/trim_sweep.py $(foreach code,$(TRANSISTOR_CODES),--transistor $(code)) --doc doc/trim_sweep.md --plot doc/trim_sweep.png
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -473,15 +473,12 @@ def wake_error_pct(model_us, transistor_us):
 
 
 def transistor_stop_us(model_wake_us):
-    """Run end: the release, the longest wake that still meets the row, and a window to read the final level.
+    """Run end: the release, the longest wake that still meets the row, and a window to read the final level,
+    but no more than the longest run.
 
     A transistor wake longer than model / (1 - row) is a miss whatever its length, so the run need not
     go further, and a wake that has not ended by then fails the bench."""
-    stop = RELEASE_US + model_wake_us / (1 - WAKE_ROW_PCT / 100) + SETTLE_WINDOW_US
-    if stop > LONGEST_RUN_US:
-        raise BenchError(f"the model's wake of {model_wake_us:.2f} us needs a {stop:.2f} us run, "
-                         f"past {LONGEST_RUN_US} us")
-    return stop
+    return min(RELEASE_US + model_wake_us / (1 - WAKE_ROW_PCT / 100) + SETTLE_WINDOW_US, LONGEST_RUN_US)
 
 
 def wake_us(time, vout, ready, vdd, pd, final):
@@ -755,7 +752,7 @@ def main():
     model_us, model_final = model_wake(samples)
 
     # the transistors' wake, at most as long as the row can still be met
-    stop = transistor_stop_us(model_us)
+    stop = round(transistor_stop_us(model_us), 3)
     raw = os.path.join(work, "model_macro.raw")
     deck = os.path.join(work, "model_macro.sp")
     with open(deck, "w") as handle:

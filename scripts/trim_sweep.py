@@ -108,11 +108,11 @@ def worst_error_pct(table, code):
     return max(abs(table[(code, s, t)] / TARGET_V - 1) * 100 for s in SUPPLIES for t in TEMPS)
 
 
-def write_document(path, results, transistor_codes):
+def write_document(path, results, transistor_codes, command):
     lines = ["# Trim sweep on the model", "",
              "These results come from the real-number model (`model/boost.sv`) with the parameters that the "
              "model bench took from block runs at each corner (`model/params/`), not from transistors. "
-             f"They were made by `{COMMAND}`, which runs `scripts/trim_sweep.py`. The load is 5 uA, and each "
+             f"They were made by `{COMMAND}`, which ran `{command}`. The load is 5 uA, and each "
              "output is the mean over 2 us, 12 us after PD release.", "",
              "## Code picked at 27 C and 1.8 V", "",
              "The code is picked by a 4-step binary search from code 8 and a look at the neighbouring code, "
@@ -125,8 +125,17 @@ def write_document(path, results, transistor_codes):
         transistor = transistor_codes.get(corner, "not run")
         lines.append(f"| {corner} | {measured} | {result['code']} | {result['vout']:.4f} | "
                      f"{worst_error_pct(result['table'], result['code']):.3f} | {transistor} |")
-    lines += ["", "The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run for this "
-              "comparison, so its codes are left open.", "",
+    missing = [corner for corner in results if corner not in transistor_codes]
+    if missing:
+        lines += ["", f"The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run at "
+                  f"{', '.join(missing)} for this comparison, so its code there is left open."]
+    if transistor_codes:
+        lines += ["", "The transistors' codes were read from `signoff sim signoff/boost.toml trim --corner CORNER "
+                  "--samples 0` (extracted core, other blocks as schematics) and typed into the command line above."]
+    lines += ["", "The model's output moves with temperature only through the amplifier's offset slope, and the "
+              "divider's resistors keep their ratio, so the sweep cannot show a temperature coefficient that the "
+              "block runs do not give. The plot needs matplotlib (Debian's python3-matplotlib), which `.ci/run` "
+              "does not install because this target is not part of CI.", "",
               "## Output range of every code", "",
               "Each cell gives the lowest and highest mean output (V) of the code over the three supplies and the "
               "six temperatures.", "",
@@ -172,8 +181,16 @@ def main(argv):
     parser.add_argument("--params", help="one parameter file in place of the three corners' (a test case)")
     parser.add_argument("--doc", help="Markdown results")
     parser.add_argument("--plot", help="PNG plot")
+    parser.add_argument("--transistor", action="append", default=[], metavar="CORNER=CODE",
+                        help="the code that the transistors' trim bench picked at a corner, for the table")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "trim_sweep"))
     args = parser.parse_args(argv[1:])
+    transistor_codes = {}
+    for entry in args.transistor:
+        corner, _, code = entry.partition("=")
+        if not code.isdigit() or not 0 <= int(code) <= 15:
+            raise BenchError(f"--transistor {entry}: expected CORNER=CODE with a code from 0 to 15")
+        transistor_codes[corner] = int(code)
 
     corners = {"case": args.params} if args.params else {
         corner: os.path.join(ROOT, "model", "params", f"{corner}.svh") for corner in CORNERS}
@@ -193,7 +210,7 @@ def main(argv):
         results[corner] = {"code": code, "vout": measured[code], "measured": list(measured), "table": table}
         print(f"{corner}: worst error across supply and temperature {worst_error_pct(table, code):.3f} %")
     if args.doc:
-        write_document(args.doc, results, {})
+        write_document(args.doc, results, transistor_codes, " ".join(["scripts/trim_sweep.py", *argv[1:]]))
     if args.plot:
         write_plot(args.plot, results)
     return 0

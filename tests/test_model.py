@@ -71,8 +71,7 @@ def test_wake_error_both_ways():
 
 def test_transistor_run_covers_the_longest_wake_that_meets_the_row():
     assert transistor_stop_us(4.0) == pytest.approx(1.0 + 5.0 + 1.0)
-    with pytest.raises(BenchError):
-        transistor_stop_us(6.0)
+    assert transistor_stop_us(6.0) == pytest.approx(9.0)
 
 
 def model_samples(ready_at, settle_at, final=2.5):

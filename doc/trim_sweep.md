@@ -1,0 +1,40 @@
+# Trim sweep on the model
+
+These results come from the real-number model (`model/boost.sv`) with the parameters that the model bench took from block runs at each corner (`model/params/`), not from transistors. They were made by `make trim-sweep`, which runs `scripts/trim_sweep.py`. The load is 5 uA, and each output is the mean over 2 us, 12 us after PD release.
+
+## Code picked at 27 C and 1.8 V
+
+The code is picked by a 4-step binary search from code 8 and a look at the neighbouring code, keeping the code closest to 2.50 V. The error is the worst over 1.62, 1.8 and 1.98 V and -40, -15, 10, 27, 60, 85 C with that code.
+
+| corner | codes measured | code picked | VOUT at 27 C, 1.8 V (V) | worst error (%) | code from the transistors' trim bench |
+|---|---|---|---|---|---|
+| tt | 8, 4, 6, 7 | 8 | 2.5006 | 0.044 | not run |
+| ss_cold | 8, 12, 10, 9 | 8 | 2.4997 | 0.059 | not run |
+| ff_hot | 8, 4, 6, 7 | 8 | 2.5016 | 0.121 | not run |
+
+The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run for this comparison, so its codes are left open.
+
+## Output range of every code
+
+Each cell gives the lowest and highest mean output (V) of the code over the three supplies and the six temperatures.
+
+| code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 | 2.3801 to 2.3811 | 2.3786 to 2.3808 | 2.3801 to 2.3830 |
+| 1 | 2.3951 to 2.3961 | 2.3936 to 2.3958 | 2.3951 to 2.3980 |
+| 2 | 2.4101 to 2.4111 | 2.4086 to 2.4108 | 2.4101 to 2.4130 |
+| 3 | 2.4251 to 2.4261 | 2.4236 to 2.4258 | 2.4251 to 2.4280 |
+| 4 | 2.4401 to 2.4411 | 2.4386 to 2.4407 | 2.4400 to 2.4430 |
+| 5 | 2.4550 to 2.4561 | 2.4536 to 2.4557 | 2.4550 to 2.4580 |
+| 6 | 2.4700 to 2.4711 | 2.4686 to 2.4707 | 2.4700 to 2.4730 |
+| 7 | 2.4850 to 2.4861 | 2.4835 to 2.4857 | 2.4850 to 2.4880 |
+| 8 | 2.5000 to 2.5011 | 2.4985 to 2.5007 | 2.5000 to 2.5030 |
+| 9 | 2.5150 to 2.5161 | 2.5135 to 2.5157 | 2.5150 to 2.5180 |
+| 10 | 2.5300 to 2.5311 | 2.5285 to 2.5307 | 2.5299 to 2.5330 |
+| 11 | 2.5450 to 2.5461 | 2.5435 to 2.5457 | 2.5449 to 2.5480 |
+| 12 | 2.5600 to 2.5611 | 2.5585 to 2.5607 | 2.5599 to 2.5630 |
+| 13 | 2.5750 to 2.5761 | 2.5735 to 2.5757 | 2.5749 to 2.5780 |
+| 14 | 2.5900 to 2.5911 | 2.5885 to 2.5907 | 2.5899 to 2.5930 |
+| 15 | 2.6050 to 2.6061 | 2.6034 to 2.6057 | 2.6048 to 2.6080 |
+
+![VOUT against temperature](trim_sweep.png)
