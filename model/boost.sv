@@ -17,7 +17,6 @@ module boost_model (
 
 `include `BOOST_PARAMS
 
-  localparam real TARGET_V = 2.50;
   localparam real VDD_MIN = 1.62;
   localparam real VDD_MAX = 1.98;
   localparam real TEMP_MIN = -40.0;
@@ -100,13 +99,6 @@ module boost_model (
 
   function automatic real ripple_pp(input real output_current, input real clock_hz);
     return RIPPLE_SHARE * output_current / (2.0 * clock_hz * COUT_F) + RIPPLE_FIXED_V;
-  endfunction
-
-  // output level that the pump can reach at this load, once VREG is at its ceiling
-  function automatic real headroom_limit(input real supply, input real output_current);
-    real vreg;
-    vreg = vreg_max(supply, output_current);
-    return 2.0 * vreg - output_current * pump_rout(vreg);
   endfunction
 
   // clock period from the last two rising edges
