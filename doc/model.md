@@ -100,3 +100,26 @@ and later wakes do not start), so Verilator results are not used.
 wake for the model bench, and `model/measure_tb.sv` measures the mean output
 at a list of points for the trim tester (`make trim-sweep`, results in
 `doc/trim_sweep.md`).
+
+## Agreement with the transistors
+
+The model bench (`signoff sim signoff/boost.toml model --corner CORNER`, one
+run at each corner) compares the wake from PD release to VOUT within 2% of
+its final level with READY high, at code 8 with 5 uA. The transistor wake is
+the macro with the drawn core as its extracted layout (capacitance only) and
+the other blocks as schematics. The pump resistance is read on the extracted
+core at VREG = 1.27 V.
+
+| corner | model wake (us) | transistor wake (us) | error (%) | pump resistance (kohm) |
+|---|---|---|---|---|
+| tt | 4.655 | 4.206 | 10.7 | 7.79 |
+| ss_cold | 5.955 | 4.963 | 19.995 | 8.87 |
+| ff_hot | 3.705 | 3.522 | 5.2 | 8.27 |
+
+The model is slow at every corner, most at ss_cold, where the margin to the
+20% row is 0.005%. On transistors the hold loop has not pulled VREG down by
+RUN, so the pass device is open and VOUT jumps at RUN (1.57 to 2.21 V in
+0.3 us at ss_cold), while the model starts its loop from the pump's
+equilibrium. With the flying capacitors drawn ten times small (the planted
+fault `tests/faults/core_cfly_small.patch`), the same bench reads a pump
+resistance of 69.4 kohm at tt against 7.79 kohm.
