@@ -1,6 +1,6 @@
 # Trim sweep on the model
 
-These results come from the real-number model (`model/boost.sv`) with the parameters that the model bench took from block runs at each corner (`model/params/`), not from transistors. They were made by `make trim-sweep`, which runs `scripts/trim_sweep.py`. The load is 5 uA, and each output is the mean over 2 us, 12 us after PD release.
+These results come from the real-number model (`model/boost.sv`) with the parameters that the model bench took from block runs at each corner (`model/params/`), not from transistors. They were made by `make trim-sweep`, which ran `scripts/trim_sweep.py --transistor tt=8 --transistor ss_cold=8 --transistor ff_hot=8 --doc doc/trim_sweep.md --plot doc/trim_sweep.png`. The load is 5 uA, and each output is the mean over 2 us, 12 us after PD release.
 
 ## Code picked at 27 C and 1.8 V
 
@@ -8,11 +8,13 @@ The code is picked by a 4-step binary search from code 8 and a look at the neigh
 
 | corner | codes measured | code picked | VOUT at 27 C, 1.8 V (V) | worst error (%) | code from the transistors' trim bench |
 |---|---|---|---|---|---|
-| tt | 8, 4, 6, 7 | 8 | 2.5006 | 0.044 | not run |
-| ss_cold | 8, 12, 10, 9 | 8 | 2.4997 | 0.059 | not run |
-| ff_hot | 8, 4, 6, 7 | 8 | 2.5016 | 0.121 | not run |
+| tt | 8, 4, 6, 7 | 8 | 2.5006 | 0.044 | 8 |
+| ss_cold | 8, 12, 10, 9 | 8 | 2.4997 | 0.059 | 8 |
+| ff_hot | 8, 4, 6, 7 | 8 | 2.5016 | 0.121 | 8 |
 
-The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run for this comparison, so its codes are left open.
+The transistors' codes were read from `signoff sim signoff/boost.toml trim --corner CORNER --samples 0` (extracted core, other blocks as schematics) and typed into the command line above.
+
+The model's output moves with temperature only through the amplifier's offset slope, and the divider's resistors keep their ratio, so the sweep cannot show a temperature coefficient that the block runs do not give. The plot needs matplotlib (Debian's python3-matplotlib), which `.ci/run` does not install because this target is not part of CI.
 
 ## Output range of every code
 
