@@ -2,7 +2,7 @@
 
 The last clean-clone `.ci/run` before this change took 510 CPU-minutes against the plan's 200, so the cost of one macro run was taken apart first.
 The regulate deck (13.5 us, tt, extracted core) was run with `rusage all` under each candidate, one ngspice thread each, by `signoff sim signoff/boost.toml regulate --corner tt`.
-Four runs shared the machine at a time, so CPU times compare only within a group; the time-point counts do not depend on the load.
+Three to eight other runs shared the machine, so the CPU times are rough; the time-point counts do not depend on the load.
 
 | options (besides method=gear noopiter) | accepted / rejected time points | user CPU s | vout_err_pct | drift_mv |
 |---|---|---|---|---|
@@ -13,11 +13,16 @@ Four runs shared the machine at a time, so CPU times compare only within a group
 | reltol=1e-4 abstol=1e-10 vntol=1e-5 | 23055 / 8378 | 465 | 0.0285 | 0.226 |
 | reltol=1e-4 trtol=20 | 16791 / 5416 | 414 | 0.0285 | 0.231 |
 | reltol=1e-4 trtol=20, tmax 20 ns | 15501 / 5259 | 263 | 0.0292 | 0.226 |
+| reltol=1e-4 trtol=30 | 15147 / 4980 | 314 | 0.0286 | 0.226 |
 | reltol=1e-4 trtol=50 | 12461 / 3414 | 228 | 0.0286 | 0.227 |
+| reltol=1e-4 trtol=100 | 9685 / 2299 | 227 | 0.0285 | 0.224 |
+| default reltol, trtol=50 | 6377 / 320 | 121 | no figure: the wake had not ended by 13.5 us | |
 
 Device evaluation takes three quarters of the run (375 of 515 s), and the logic's kit cells are 412 of the macro's 627 transistors, so the cost follows the number of time points.
 With trtol=50 the steps between clock edges grow, and the run takes half the time points.
-Under trtol=50 the ctrl bench found no edge error at tt, ss_cold and ff_hot, and the benches most sensitive to the step repeated the last clean-clone figures: ripple at tt 1.726 mV (1.74 before), loop at tt 407.3 kHz and 66.7 degrees at 1 uA and 646.3 kHz at 5 uA (406, 66.5 and 647 before), wake at ss_cold 4.964 us with a 2.5052 V peak (4.96 and 2.505 before).
-The sign-off options now carry trtol=50.
+Under trtol=50 and under trtol=30 the ctrl bench found no edge error at tt, ss_cold and ff_hot, and under trtol=50 the benches most sensitive to the step repeated the last clean-clone figures: ripple at tt 1.726 mV (1.74 before), loop at tt 407.3 kHz and 66.7 degrees at 1 uA and 646.3 kHz at 5 uA (406, 66.5 and 647 before), wake at ss_cold 4.964 us with a 2.5052 V peak (4.96 and 2.505 before).
+The ctrl bench then set the limit. Under trtol=60 it found no edge error at the three corners, under trtol=75 it found 68 at ff_hot, and under trtol=100 it found 3 at ff_hot, where the wake counter lost a clock (RUN 100.7 ns late).
+The default reltol with trtol=50 broke the macro itself, as gear at the default reltol did in the first cut.
+The sign-off options now carry trtol=30, which keeps a factor of two to the first setting that failed, for about two thirds of the saving of trtol=50 (87 thousand transient iterations against 118 thousand).
 The stress bench keeps trtol=7 in its own deck, because the kicks that it reads last a few nanoseconds.
-The plan's own list of simulated time (regulate, four trim runs, ripple, wake, load, iq, stress and two loop runs at each corner, five samples for regulate and trim, and the loop fault's reruns) adds up to about 890 us rather than the 500 us that its CI line quotes, so 200 CPU-minutes would need about 13 CPU-s per us of macro, where this change gives about 17.
+The plan's own list of simulated time (regulate, four trim runs, ripple, wake, load, iq, stress and two loop runs at each corner, five samples for regulate and trim, and the loop fault's reruns) adds up to about 890 us rather than the 500 us that its CI line quotes, so 200 CPU-minutes would need about 13 CPU-s per us of macro, where trtol=50 gave about 17 and trtol=30 about 23 on a machine shared with other runs.
