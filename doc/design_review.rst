@@ -99,8 +99,14 @@ Plan of record
        planned fault would not fail ``load_undershoot``.
      - moderate
      - The fault is aimed at ``function`` (headroom at ss_cold) and moves the
-       model's pump resistance.
-     - fault entry, with the model
+       model's pump resistance. As built, the drawn pump has 7.8 kohm at tt
+       (model bench), so ten times less flying capacitance (69 kohm) still
+       leaves headroom at ss_cold: VOUT read 2.554 V, a 2.17% error inside
+       the 4.5% of ``function``, while it was still falling through the
+       window (27.4 mV of drift). The fault is therefore aimed at
+       ``regulate_drift``.
+     - fault ``core_cfly_small`` (``regulate_drift``); the model bench's
+       ``pump_rout_ohm`` (69.4 against 7.8 kohm at tt)
 
 Review of the first cut
 -----------------------
