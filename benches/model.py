@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import mean, pd_release, wake  # noqa: E402
+from measure import crossings, mean, pd_release, wake  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
 
 CENTRE_CODE = 8
@@ -28,6 +28,11 @@ WAKE_ROW_PCT = 20.0
 SETTLE_WINDOW_US = 1.0
 LONGEST_RUN_US = 9.0
 MODEL_WINDOW_US = (11.5, 13.5)
+HOLD_RELEASE_US = 0.2
+HOLD_STOP_US = 8.2
+HOLD_FINAL_US = 1.0
+HOLD_LEVELS = (0.1, 0.9)
+HOLD_SLOPE_S = 50e-9
 KIT_VERILOG = ("verilog/primitives.v", "verilog/sky130_fd_sc_hd.v")
 
 BITS = """.param bit0={code - 2 * floor(code / 2)}
@@ -340,6 +345,41 @@ echo "divider_tau_s = $&tau"
 .end
 """
 
+HOLD = """withy-boost model parameters: the hold loop from PD release, VREG against time with the pump's clock stopped
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+vreference vref 0 {{vref}}
+vpd pd_drive 0 pwl(0 {{vdd}} {release}u {{vdd}} {release_end}u 0)
+rpd pd_drive pd 10k
+rtrim3 vdd trim3 10k
+
+* the macro's wake up to RUN: bias, ea and pdswitch with HOLD high, REFSS following FB
+xbias vdd 0 pd ibn_ea ibn_cmp bias_ok bias
+xcmp_load ibn_cmp ibn_cmp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xok_load bias_ok 0 0 vdd vdd bias_ok_n sky130_fd_sc_hd__inv_1
+xsoftstart vdd 0 vref 0 fb refss softstart
+xea vdd 0 fb refss vreg ng ibn_ea pd vdd ea
+xcore 0 ng vreg vout vdd 0 core
+xdecap vout 0 decap
+iload vout 0 {load}
+xswitch vdd 0 vout pd vdd top pdswitch
+xdivider top 0 vdd 0 0 0 trim3 fb tap96 tap92 divider
+cw_vreg vreg 0 40f
+cw_ng ng 0 15f
+cw_fb fb 0 10f
+cw_refss refss 0 10f
+
+.control
+set num_threads=1
+save v(vreg) v(pd)
+tran 2n {stop}u 0 10n
+write {raw} v(vreg) v(pd)
+.endc
+.end
+"""
+
 MACRO = """withy-boost model check: the macro's wake at code 8 with 5 uA, stopped once the wake can be read
 .include {header}
 .include {netlist}
@@ -390,6 +430,10 @@ localparam real PG_FALL_V = {pg_fall_v:.4f};
 localparam real TIE_OHM = {tie_ohm:.4e};
 localparam real DIVIDER_TAU_S = {divider_tau_s:.4e};
 localparam real EA_ZERO_HZ = {zero_hz:.4e};
+localparam real HOLD_DELAY_S = {hold_delay_s:.4e};
+localparam real HOLD_SLEW_V_PER_S = {hold_slew_v_per_s:.4e};
+localparam real HOLD_TAU_S = {hold_tau_s:.4e};
+localparam real HOLD_VREG_RATIO = {hold_vreg_ratio:.4f};
 
 {drop_function}
 
@@ -464,6 +508,78 @@ def zero_frequency(low_gain, low_hz, mid_gain):
         raise BenchError(f"the amplifier's gain of {low_gain:.3g} at {low_hz:g} Hz is not above its mid-band "
                          f"gain of {mid_gain:.3g}")
     return low_gain * low_hz / mid_gain
+
+
+def settling_time(upper, lower, slew, tau):
+    """Time that VREG takes from upper to lower volts short of its target, slewing at slew until it is
+    within slew * tau of the target and then settling with tau."""
+    corner = slew * tau
+    if corner <= lower:
+        return (upper - lower) / slew
+    if corner >= upper:
+        return tau * math.log(upper / lower)
+    return (upper - corner) / slew + tau * math.log(corner / lower)
+
+
+def settling_area(upper, slew, tau):
+    """Area between VREG and its target from upper volts short of it onwards, under the same law."""
+    corner = slew * tau
+    if corner >= upper:
+        return upper * tau
+    return (upper * upper - corner * corner) / (2 * slew) + corner * tau
+
+
+def hold_response(time, vreg, pd, supply):
+    """Start delay from PD release, slew, time constant and target of VREG under the hold loop.
+
+    The target is the mean over the run's last microsecond and the slew is the fastest fall over
+    HOLD_SLOPE_S on the way there. The loop rings about its target, so the time constant is taken from
+    the area between VREG and the target after VREG has fallen a tenth of the way, as the one that gives
+    the same area with that slew; the delay is when such a response must start to cross the tenth when
+    VREG does."""
+    if not (np.all(np.isfinite(vreg)) and np.all(np.isfinite(time))):
+        raise BenchError("the hold run's VREG is not a number")
+    release = pd_release(time, pd, supply)
+    stop = time[-1]
+    if stop - release < 2 * HOLD_FINAL_US * 1e-6:
+        raise BenchError(f"the hold run ends {1e6 * (stop - release):.2f} us after PD release")
+    target = mean(time, vreg, stop - HOLD_FINAL_US * 1e-6, stop)
+    span = supply - target
+    if span < 0.1 * supply:
+        raise BenchError(f"VREG stayed at {target:.3f} V under the hold loop, within a tenth of the supply")
+    after = time > release
+    times = []
+    for share in HOLD_LEVELS:
+        level = supply - share * span
+        falls = crossings(time[after], vreg[after], level, rising=False)
+        if falls.size == 0:
+            raise BenchError(f"VREG never fell through {level:.3f} V under the hold loop")
+        times.append(float(falls[0]))
+    grid = np.arange(times[0], times[-1] + HOLD_SLOPE_S, 0.1 * HOLD_SLOPE_S)
+    level = np.interp(grid, time, vreg)
+    steps = int(round(HOLD_SLOPE_S / (grid[1] - grid[0])))
+    slew = float(np.max(level[:-steps] - level[steps:])) / HOLD_SLOPE_S
+    if slew <= 0:
+        raise BenchError("VREG did not fall under the hold loop")
+    upper = (1 - HOLD_LEVELS[0]) * span
+    area = mean(time, vreg - target, times[0], stop) * (stop - times[0])
+    if area <= settling_area(upper, slew, 0.0):
+        raise BenchError(f"VREG settled under the hold loop faster than its slew of {slew:.3g} V/s allows")
+    low, high = 0.0, 1e-9
+    while settling_area(upper, slew, high) < area:
+        high *= 2
+        if high > 1.0:
+            raise BenchError("VREG under the hold loop has no time constant below a second")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if settling_area(upper, slew, middle) < area:
+            low = middle
+        else:
+            high = middle
+    tau = 0.5 * (low + high)
+    delay = times[0] - release - settling_time(span, upper, slew, tau)
+    return {"hold_delay_s": max(delay, 0.0), "hold_slew_v_per_s": slew, "hold_tau_s": tau,
+            "hold_vreg_ratio": target / supply}
 
 
 def wake_error_pct(model_us, transistor_us):
@@ -569,6 +685,20 @@ class Blocks:
             handle.write(template.format(header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"],
                                          root=self.root, **fields))
         return figures(run_deck(deck), names)
+
+    def waveform(self, name, template, names, supply, **fields):
+        """Time, VREG and PD from a run that writes them to its raw file."""
+        deck = os.path.join(self.work, f"model_{name}.sp")
+        raw = os.path.join(self.work, f"model_{name}.raw")
+        with open(deck, "w") as handle:
+            handle.write(template.format(header=self.env["SIGNOFF_HEADER"], netlist=self.env["SIGNOFF_NETLIST"],
+                                         raw=raw, **fields))
+        run_deck(deck)
+        vectors = read_raw(raw)
+        missing = [vector for vector in ("time", *names) if vector not in vectors]
+        if missing:
+            raise BenchError(f"{raw} holds no {', '.join(missing)}")
+        return {"time": vectors["time"], "vreg": vectors[names[0]], "pd": vectors[names[1]], "supply": supply}
 
 
 def tap_nodesets(vdd):
@@ -684,6 +814,11 @@ def block_parameters(blocks, vdd, temp, vref):
                                     stop=3)["divider_tau_s"]
     pg = blocks.run("pgcomp", PGCOMP, ["pg_rise_v", "pg_fall_v"], half=half)
     p.update(pg)
+
+    # hold loop
+    p.update(hold_response(**blocks.waveform("hold", HOLD, ["vreg", "pd"], vdd, load=WAKE_LOAD,
+                                             release=HOLD_RELEASE_US, release_end=HOLD_RELEASE_US + 0.001,
+                                             stop=HOLD_STOP_US)))
     check_parameters(p)
     return p
 
@@ -713,7 +848,9 @@ def check_parameters(p):
               "divider_tau_s": (1e-9, 3e-6), "slew_v_per_s": (1e4, 1e9), "pass_ron_ohm": (1, 1e5),
               "gm_heavy_s": (1e-6, 1e-2), "rout_low_ohm": (100, 1e6), "rout_high_ohm": (100, 1e6),
               "cout_f": (10e-12, 100e-12), "pg_rise_v": (2.0, 2.6), "pg_fall_v": (2.0, 2.6),
-              "drive_a": (-5e-6, 100e-6), "ripple_share": (0.01, 20.0), "ripple_fixed_v": (-0.01, 0.02)}
+              "drive_a": (-5e-6, 100e-6), "ripple_share": (0.01, 20.0), "ripple_fixed_v": (-0.01, 0.02),
+              "hold_delay_s": (0, 4e-6), "hold_slew_v_per_s": (1e4, 1e9), "hold_tau_s": (1e-9, 5e-6),
+              "hold_vreg_ratio": (0.2, 0.9)}
     for name, (low, high) in limits.items():
         if not low <= p[name] <= high:
             raise BenchError(f"{name} = {p[name]:.4g} is outside {low:g} to {high:g}")
@@ -767,7 +904,8 @@ def main():
     for name in ("pump_rout_ohm", "rout_low_ohm", "rout_high_ohm", "drive_a", "pass_ron_ohm", "gm_heavy_s",
                  "gm_exponent", "offset_v", "offset_per_c", "offset_per_v", "mid_gain", "zero_hz", "slew_v_per_s",
                  "bias_start_s", "softstart_tau_s", "string_ohm", "switch_drop_v", "tie_ohm", "divider_tau_s",
-                 "cout_f", "ripple_share", "ripple_fixed_v", "pg_rise_v", "pg_fall_v"):
+                 "cout_f", "ripple_share", "ripple_fixed_v", "pg_rise_v", "pg_fall_v", "hold_delay_s",
+                 "hold_slew_v_per_s", "hold_tau_s", "hold_vreg_ratio"):
         print(f"{name} = {p[name]:.6g}")
     print(f"model_wake_us = {model_us:.4f}")
     print(f"transistor_wake_us = {transistor_us:.4f}")

@@ -97,6 +97,21 @@ module boost_model (
     return 2.0 * beta(code) * EA_MID_GAIN * pass_gm(output_current) / (2.0 * PI * (CVREG_F + 4.0 * COUT_F));
   endfunction
 
+  function automatic real pump_current_at(input real vreg_level, input real output_level);
+    real current;
+    current = (2.0 * vreg_level - output_level) / pump_rout(vreg_level);
+    return current > 0.0 ? current : 0.0;
+  endfunction
+
+  // hold loop: from VDD towards its target, first order with a slew limit
+  function automatic real hold_step(input real vreg_level, input real supply);
+    real change;
+    change = (HOLD_VREG_RATIO * supply - vreg_level) * (1.0 - $exp(-STEP_S / HOLD_TAU_S));
+    if (change > HOLD_SLEW_V_PER_S * STEP_S) change = HOLD_SLEW_V_PER_S * STEP_S;
+    if (change < -HOLD_SLEW_V_PER_S * STEP_S) change = -HOLD_SLEW_V_PER_S * STEP_S;
+    return vreg_level + change;
+  endfunction
+
   function automatic real ripple_pp(input real output_current, input real clock_hz);
     return RIPPLE_SHARE * output_current / (2.0 * clock_hz * COUT_F) + RIPPLE_FIXED_V;
   endfunction
@@ -119,7 +134,9 @@ module boost_model (
   real refss = 0.0;
   real fb = 0.0;
   real vout_loop = 0.0;
+  real vreg = 0.0;
   real integral = 0.0;
+  logic pumping;
   real output_current, target, demand, pump_current, pump_ceiling, slew_limit, wc, ripple;
   real vreg_top;
 
@@ -133,18 +150,33 @@ module boost_model (
     else bias_time = 0.0;
     bias_ok = bias_time >= BIAS_START_S;
 
-    // loop and pump; in PD and HOLD the output is tied to VDD, and in PD the divider is open
+    // the pump runs ahead of RUN once CK_RUN has moved since PD release
+    pumping = bias_time > 0.0 && last_pump_edge > $realtime - bias_time * 1e9;
+
+    // loop and pump; VREG is at VDD in PD and follows the hold loop while HOLD is high, and VOUT is tied
+    // to VDD until RUN, against the pump once it runs
     if (!inputs_valid) begin
       vout_loop = VDD;
+      vreg = VDD;
       integral = 0.0;
     end else if (PD === 1'b1) begin
       output_current = ILOAD;
       vout_loop = VDD - output_current * TIE_OHM;
+      vreg = VDD;
       integral = output_current;
     end else if (hold !== 1'b0) begin
-      output_current = ILOAD + VDD / STRING_OHM;
-      vout_loop = VDD - output_current * TIE_OHM;
-      integral = output_current;
+      if (bias_time >= HOLD_DELAY_S) vreg = hold_step(vreg, VDD);
+      if (pumping) begin
+        output_current = ILOAD + vout_loop / STRING_OHM;
+        vout_loop += ((VDD - vout_loop) / TIE_OHM + pump_current_at(vreg, vout_loop) - output_current)
+                     * STEP_S / COUT_F;
+      end else begin
+        output_current = ILOAD + VDD / STRING_OHM;
+        vout_loop = VDD - output_current * TIE_OHM;
+      end
+
+      // at RUN the loop takes over the pump's current at the held VREG
+      integral = pump_current_at(vreg, vout_loop);
     end else begin
       output_current = ILOAD + vout_loop / STRING_OHM;
       target = vout_loop + (refss + ea_offset(VDD, TEMP) - fb) / beta(TRIM);

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from model import (CORE_WINDOW_S, figures, gm_exponent, model_wake, output_resistance, pump_current, read_samples,
-                   ripple_law, transistor_stop_us, wake_error_pct, zero_frequency)
+from model import (CORE_WINDOW_S, figures, gm_exponent, hold_response, model_wake, output_resistance, pump_current,
+                   read_samples, ripple_law, settling_area, settling_time, transistor_stop_us, wake_error_pct,
+                   zero_frequency)
 from spicerun import BenchError
 
 
@@ -99,3 +100,64 @@ def test_model_samples_garbled_or_missing_fail():
         read_samples("sample 1e-8 2.5 1.8\n" * 20)
     with pytest.raises(BenchError, match="not a number"):
         read_samples("sample 1e-8 nan 0.0 1.8 1.8\n" * 20)
+
+
+def hold_run(delay, slew, tau, target, supply=1.8, release=0.2e-6, stop=8.2e-6):
+    """VREG slewing from the supply after the delay until it is within slew * tau of the target, then
+    settling with tau."""
+    time = np.arange(0.0, stop + 1e-9, 2e-9)
+    span = supply - target
+    corner = min(slew * tau, span)
+    slewing = (span - corner) / slew
+    elapsed = np.clip(time - release - delay, 0.0, None)
+    residual = np.where(elapsed < slewing, span - slew * elapsed, corner * np.exp(-(elapsed - slewing) / tau))
+    pd = np.where(time < release, supply, 0.0)
+    return time, target + residual, pd
+
+
+def test_settling_law_between_slew_and_time_constant():
+    assert settling_time(0.8, 0.1, 1e6, 1e-9) == pytest.approx(0.7e-6)
+    assert settling_time(0.8, 0.1, 1e9, 0.2e-6) == pytest.approx(0.2e-6 * np.log(8.0))
+    assert settling_time(0.8, 0.1, 1e6, 0.4e-6) == pytest.approx(0.4e-6 + 0.4e-6 * np.log(4.0))
+    assert settling_area(0.8, 1e9, 0.2e-6) == pytest.approx(0.16e-6)
+    assert settling_area(0.8, 1e6, 0.4e-6) == pytest.approx((0.64 - 0.16) / 2e6 + 0.16e-6)
+
+
+def test_hold_response_recovers_delay_slew_time_constant_and_target():
+    time, vreg, pd = hold_run(delay=0.6e-6, slew=2e6, tau=0.3e-6, target=0.9)
+    found = hold_response(time, vreg, pd, 1.8)
+    assert found["hold_delay_s"] == pytest.approx(0.6e-6, rel=0.02)
+    assert found["hold_slew_v_per_s"] == pytest.approx(2e6, rel=0.02)
+    assert found["hold_tau_s"] == pytest.approx(0.3e-6, rel=0.02)
+    assert found["hold_vreg_ratio"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_hold_response_time_constant_where_the_slew_never_limits():
+    time, vreg, pd = hold_run(delay=1.2e-6, slew=1e9, tau=0.8e-6, target=0.75, supply=1.62)
+    found = hold_response(time, vreg, pd, 1.62)
+    assert found["hold_delay_s"] == pytest.approx(1.2e-6, rel=0.02)
+    assert found["hold_tau_s"] == pytest.approx(0.8e-6, rel=0.02)
+    assert found["hold_vreg_ratio"] == pytest.approx(0.75 / 1.62, abs=1e-3)
+
+
+def test_hold_slew_is_the_faster_fall_in_either_order():
+    time = np.arange(0.0, 8.2e-6, 2e-9)
+    pd = np.where(time < 0.2e-6, 1.8, 0.0)
+    for first, second in ((1e6, 3e6), (3e6, 1e6)):
+        knee = 1.0e-6 + 0.45 / first
+        vreg = np.where(time < 1.0e-6, 1.8,
+                        np.where(time < knee, 1.8 - first * (time - 1.0e-6), 1.35 - second * (time - knee)))
+        vreg = np.maximum(vreg, 0.9)
+        assert hold_response(time, vreg, pd, 1.8)["hold_slew_v_per_s"] == pytest.approx(3e6, rel=0.02)
+
+
+def test_hold_response_without_a_fall_or_a_release_fails():
+    time, vreg, pd = hold_run(delay=0.6e-6, slew=2e6, tau=0.3e-6, target=0.9)
+    with pytest.raises(BenchError, match="within a tenth"):
+        hold_response(time, np.full_like(time, 1.8), pd, 1.8)
+    with pytest.raises(BenchError, match="never released"):
+        hold_response(time, vreg, np.full_like(time, 1.8), 1.8)
+    with pytest.raises(BenchError, match="not a number"):
+        hold_response(time, np.where(time > 3e-6, np.nan, vreg), pd, 1.8)
+    with pytest.raises(BenchError, match="ends"):
+        hold_response(time[time < 1.5e-6], vreg[time < 1.5e-6], pd[time < 1.5e-6], 1.8)

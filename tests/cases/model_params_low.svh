@@ -30,6 +30,10 @@ localparam real PG_FALL_V = 2.2961;
 localparam real TIE_OHM = 7.6675e+03;
 localparam real DIVIDER_TAU_S = 7.8957e-09;
 localparam real EA_ZERO_HZ = 9.7437e+04;
+localparam real HOLD_DELAY_S = 7.1608e-07;
+localparam real HOLD_SLEW_V_PER_S = 2.3955e+06;
+localparam real HOLD_TAU_S = 4.8257e-07;
+localparam real HOLD_VREG_RATIO = 0.4886;
 
 function automatic real switch_drop(input real vout);
   if (vout <= 1.60) return 0.00146;
