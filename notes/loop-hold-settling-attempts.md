@@ -17,7 +17,7 @@ The macro wake and loop benches were not run, because no variant was kept.
 | corner | VREG at RUN | aim | NG at RUN | what follows |
 |---|---|---|---|---|
 | tt | 1.01 V | 0.87 V | 1.77 V (at VDD) | NG pinned at VDD until 3.1 us, VREG 0.90 V at 4 us |
-| ss_cold | 0.89 V, falling at 1.3 V/us | 0.78 V | 1.61 V (at VDD) | relaxation: VREG 0.73 to 1.40 V with NG from 0.55 to 1.61 V, settled only near 5.5 us |
+| ss_cold | 0.89 V, falling at 1.2 V/us | 0.78 V | 1.61 V (at VDD) | relaxation: VREG 0.73 to 1.40 V with NG from 0.55 to 1.61 V, still 20 mV below its aim at 7 us |
 | ff_hot | 1.03 V | 0.97 V | 1.78 V (at VDD) | 0.97 V at 6 us |
 
 The cycle at ss_cold works as follows. While VREG is far above its aim, STAGE1 winds down to about 0.4 V, because the discharge path M33 to M35 only pulls hard when STAGE1 is low. STAGE1 then needs about 0.2 us to slew back, so VREG passes its aim by 40 to 50 mV before NG moves, NG falls to 0.55 V, and the pass throws VREG back to 1.4 V in under 0.1 us.
@@ -27,12 +27,12 @@ The cycle at ss_cold works as follows. While VREG is far above its aim, STAGE1 w
 | variant | change in HOLD | result |
 |---|---|---|
 | b1 | extra bleed of 100 kohm (res_xhigh_po 0.69/34.5) switched by BLEED_ON | faster fall (2.6 V/us) and a sustained relaxation cycle between 0.45 and 1.45 V, VREG 0.92 V at 3.0 us |
-| A | Rz shunted by 0.2 to 0.4 Mohm (res_xhigh_po L = 70 to 140) through a transmission gate on HOLD | lower mid-band gain, so STAGE1 winds less and NG only reaches 1.1 V: VREG 1.47 V at 3.0 us, below its aim (0.54 V) at 5.4 us, settled after 7 us |
-| B | 0.97 pF MiM from OUT to VDD switched in | NG slews more slowly, same relaxation, one cycle of 1.2 us |
+| A | Rz shunted by 0.2 to 0.4 Mohm (res_xhigh_po L = 70 to 140) through a transmission gate on HOLD | lower mid-band gain, so STAGE1 winds less and NG only reaches 1.1 V: VREG 1.47 V at 3.0 us, below its aim (0.54 V) at 5.4 us, still 35 mV low at 7 us |
+| B | 0.97 pF MiM from OUT to VDD switched in | NG slews more slowly, one more relaxation cycle (VREG 0.64 to 1.17 V), within 15 mV near 6 us |
 | C | A and B | as A |
-| D | VREG divider to 0.45 VDD (122 and 100 kohm, about 8 uA from VDD) and 1.8 Mohm pull-up on OUT, both switched by BLEED_ON | VREG placed at 0.74 to 0.80 V before the bias is up, then a sustained 2 MHz oscillation of 0.2 V once the ea starts |
+| D | VREG divider to 0.45 VDD (122 and 100 kohm, about 8 uA from VDD) and 1.8 Mohm pull-up on OUT, both switched by BLEED_ON | VREG placed at 0.74 to 0.80 V before the bias is up, then a sustained oscillation near 2 MHz between about 0.76 and 0.95 V once the ea starts |
 | E | D without M36 (discharge path M33 to M35 off) | as D |
-| F | E with Rz shunted (L = 70, 140, 280) | the 2 MHz oscillation is damped with L = 70, but the pull-up lifts STAGE1 to 1.94 V through C1, and when the sink starts NG falls to 0.15 V and VREG jumps back to 1.61 V; 1.00 V at 3.0 us, within 30 mV only after 3.4 us |
+| F | E with Rz shunted (L = 70, 140, 280) | the oscillation is damped with L = 70, but the pull-up lifts STAGE1 to 1.94 V through C1, and when the sink starts NG falls to 0.15 V and VREG jumps back to 1.61 V; 1.00 V at 3.0 us, within 30 mV only after 3.4 us |
 | G | E with a PMOS diode clamp on OUT (8/1.5 and 8/0.5, switched) in place of the pull-up | the clamp holds NG at only 0.5 V before the bias, so the pass keeps VREG near VDD; 1.11 V at 3.0 us, settled at 3.6 us |
 | H | E without the pull-up, Rz shunted (L = 70) | no ringing at any corner, but slower to start: ss_cold 1.24 V at 3.0 us (aim 0.75 V), settled at 3.8 us; tt 0.83 V at 2.9 us (aim 0.87 V, 0.87 V reached at 4 us); ff_hot 0.93 V at 2.9 us (aim 0.97 V) |
 
