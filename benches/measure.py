@@ -1,4 +1,4 @@
-"""Figures of the macro decks, read from the raw file that each deck writes in its run folder."""
+"""Figures of the macro and core decks, read from the raw file that each deck writes in its run folder."""
 
 import os
 import sys
@@ -19,6 +19,7 @@ PD_WINDOW = (10e-6, 12e-6)
 LOAD_STEP = 10e-6
 LOAD_BASELINE = (9e-6, 10e-6)
 LOAD_FINAL = (15e-6, 16e-6)
+ROUT_WINDOWS = ((6e-6, 10e-6), (16e-6, 20e-6))
 
 
 def vector(vectors, name):
@@ -189,7 +190,27 @@ def ipd(vectors):
     return {"ivdd_na": 1e9 * ivdd, "ivref_na": 1e9 * ivref, "ipd_na": 1e9 * (ivdd + ivref)}
 
 
-BENCHES = {"regulate": regulate, "ripple": ripple, "iq": iq, "wake": wake_figures, "load": load, "ipd": ipd}
+def core_rout(vectors):
+    """Pump output resistance from VOUT's means at the two load levels, VREG held by the bench."""
+    time = vector(vectors, "time")
+    vout = vector(vectors, "vout")
+    vreg = vector(vectors, "vreg")
+    load = vector(vectors, "i(@iload[current])")
+    levels = [window(time, vout, *span) for span in ROUT_WINDOWS]
+    loads = [mean(time, load, *span) for span in ROUT_WINDOWS]
+    if loads[1] - loads[0] < 1e-6:
+        raise BenchError(f"the load does not step up between the windows ({loads[0]:.3g} A, {loads[1]:.3g} A)")
+    figures = {"rout_kohm": 1e-3 * (levels[0][0] - levels[1][0]) / (loads[1] - loads[0]),
+               "drift_mv": 1e3 * max(abs(drift) for _, drift in levels)}
+    for index, span in enumerate(ROUT_WINDOWS, 1):
+        figures[f"vout{index}_v"] = levels[index - 1][0]
+        figures[f"vreg{index}_v"] = mean(time, vreg, *span)
+        figures[f"iload{index}_ua"] = 1e6 * loads[index - 1]
+    return figures
+
+
+BENCHES = {"regulate": regulate, "ripple": ripple, "iq": iq, "wake": wake_figures, "load": load, "ipd": ipd,
+           "core_rout": core_rout}
 
 
 def main(argv):

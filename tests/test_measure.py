@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from measure import (LOAD_STEP, WINDOW, crossings, ipd, iq, load, main, mean, peak_to_peak, regulate,
-                     ripple, run_falls, wake, wake_figures, window)
+from measure import (LOAD_STEP, WINDOW, core_rout, crossings, ipd, iq, load, main, mean, peak_to_peak,
+                     regulate, ripple, run_falls, wake, wake_figures, window)
 from spicerun import BenchError, read_raw
 
 STEP = 1e-9
@@ -186,3 +186,52 @@ def test_all_zero_start_of_a_supply_ramp_is_not_a_fall():
     run = 0.1 * vdd
     run[1] = 1e-30
     assert run_falls(time, run, vdd.copy(), vdd) == 0
+
+
+def pump_vectors(rout=7.8e3, light=5e-6, heavy=15e-6, stop=20e-6):
+    """A pump held at VREG = 1.27 V whose load steps at 10 us, with 20 MHz ripple on VOUT and VREG."""
+    time = np.arange(0, stop + STEP / 2, STEP)
+    load = np.where(time < 10e-6, light, heavy)
+    ripple = np.sin(2 * np.pi * 20e6 * time)
+    return {"time": time, "vout": 2.54 - rout * load + 2e-3 * ripple, "vreg": 1.27 + 1e-3 * ripple,
+            "i(@iload[current])": load}
+
+
+def test_core_rout_known_answer_and_sign():
+    figures = core_rout(pump_vectors())
+    assert figures["rout_kohm"] == pytest.approx(7.8, abs=0.01)
+    assert figures["drift_mv"] < 0.05
+    assert figures["vout1_v"] == pytest.approx(2.501, abs=1e-4)
+    assert figures["vout2_v"] == pytest.approx(2.423, abs=1e-4)
+    assert figures["iload2_ua"] == pytest.approx(15.0)
+    assert core_rout(pump_vectors(rout=-3.9e3))["rout_kohm"] == pytest.approx(-3.9, abs=0.01)
+    with pytest.raises(BenchError):
+        core_rout(pump_vectors(light=15e-6, heavy=5e-6))
+
+
+def test_core_rout_drift_is_the_larger_of_both_windows():
+    vectors = pump_vectors()
+    time = vectors["time"]
+    vectors["vout"] = vectors["vout"] - np.where(time > 10e-6, 1e3 * (time - 10e-6), 0.0)
+    figures = core_rout(vectors)
+    assert figures["drift_mv"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_core_rout_missing_short_or_garbled_input_fails(tmp_path, monkeypatch):
+    for name in ("vout", "vreg", "i(@iload[current])"):
+        vectors = pump_vectors()
+        del vectors[name]
+        with pytest.raises(BenchError):
+            core_rout(vectors)
+    with pytest.raises(BenchError):
+        core_rout(pump_vectors(stop=18e-6))
+    vectors = pump_vectors()
+    vectors["vout"][5000] = np.inf
+    with pytest.raises(BenchError):
+        core_rout(vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_raw(tmp_path / "core_rout.raw", pump_vectors())
+    main(["measure.py", "core_rout"])
+    (tmp_path / "core_rout.raw").write_bytes(b"Title: x\nNo. Variables: 3\nBinary:\n")
+    with pytest.raises(BenchError):
+        main(["measure.py", "core_rout"])
