@@ -108,7 +108,8 @@ dc vout_sweep {sweep_start} {sweep_stop} 0.05
 
 CORE_COPY = """vclock_{name} clock_{name} 0 pulse(0 {{vdd}} 0 1n 1n 49n 100n)
 rclock_{name} clock_{name} ck_{name} 1k
-vreg_{name} vreg_{name} 0 {vreg}
+vreg_{name} vreg_src_{name} 0 {vreg}
+rreg_{name} vreg_src_{name} vreg_{name} 10
 xcore_{name} ck_{name} vdd vreg_{name} vout_{name} vdd 0 core
 xdecap_{name} vout_{name} 0 decap
 iload_{name} vout_{name} 0 {load}

@@ -26,3 +26,11 @@ The default reltol with trtol=50 broke the macro itself, as gear at the default 
 The sign-off options now carry trtol=30, which keeps a factor of two to the first setting that failed, for about two thirds of the saving of trtol=50 (87 thousand transient iterations against 118 thousand).
 The stress bench keeps trtol=7 in its own deck, because the kicks that it reads last a few nanoseconds.
 The plan's own list of simulated time (regulate, four trim runs, ripple, wake, load, iq, stress and two loop runs at each corner, five samples for regulate and trim, and the loop fault's reruns) adds up to about 890 us rather than the 500 us that its CI line quotes, so 200 CPU-minutes would need about 13 CPU-s per us of macro, where trtol=50 gave about 17 and trtol=30 about 23 on a machine shared with other runs.
+
+## trtol=30 against the trim bench's hour
+
+A clean-clone `.ci/run` of commit 4a0d42b under trtol=30, on this 8-core machine with two helper runs at low priority beside it, took 12 to 13 minutes of wall time for each 13.5 us code run and 15 to 20 minutes for each 17.5 us crossing run, with eight trim instances in parallel.
+The trim instances of samples 1 and 2, each with a confirming run, were stopped by their 60-minute limit during their last crossing run (at 59 minutes, about 3 minutes short), and samples 3 to 5 were on the same course, so that run was stopped and gave no verdict.
+The earlier clean-clone run under trtol=50 (commit c66fa58) finished every trim instance within the hour.
+Its one trim miss was at ss_cold, where the code 8 run saw RUN rise between 8 and 10 us instead of at 2.9 us; three reruns of that deck, under trtol=7, 30 and 50, all raised RUN at 2.902 us and gave VOUT 2.5014 V, so the miss has not been reproduced and its cause is not known.
+The sign-off options now carry trtol=50, which the ctrl bench passed at the three corners with trtol=60 as the last setting tried without an edge error.

@@ -14,5 +14,5 @@ It was run from the schematic at tt, ss_cold and ff_hot under each candidate, on
 Under trap at ff_hot the counter lost four clocks, so RUN and HOLD came 400.8 ns late and four CK_RUN pulses were missing, which is the kind of miscount that the macro showed (design review, finding 23).
 Every gear setting reproduced the RTL at every corner, and so did the first cut's 45-cell netlist under its own settings and under trap at tt.
 The macro's own failures with gear at the default reltol, with and without abstol=1e-9, are therefore not reproduced by the logic alone or with the pump, because the time step in the macro is set by more than these edges.
-The macro keeps method=gear reltol=1e-4, the only setting shown right in the macro, and every macro deck prints its RUN falls while PD is low. trtol=30 was added later (notes/ci-cost-solver-steps.md), after the ctrl bench found no edge error under it at the three corners.
+The macro keeps method=gear reltol=1e-4, the only setting shown right in the macro, and every macro deck prints its RUN falls while PD is low. trtol=50 was added later (notes/ci-cost-solver-steps.md), after the ctrl bench found no edge error under it and under trtol=60 at the three corners.
 method=gear alone costs about half as much on the logic, but it is the setting under which the macro failed, so it can replace reltol=1e-4 only after macro runs at all three corners print no RUN fall.
