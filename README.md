@@ -50,45 +50,52 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/boost.toml`
-that `.ci/run` made in a clean clone at the end of this revision's work, read
-from `build/signoff/boost/spec/values.csv` and the benches' logs. The blocks
-are simulated as schematics, except the drawn core (drivers, doubler and pass
+that `.ci/run` made in a clean clone of commit @COMMIT@, read from
+`build/signoff/boost/spec/values.csv` and the benches' logs. The blocks are
+simulated as schematics, except the drawn core (drivers, doubler and pass
 device), which is simulated as its extracted layout (capacitance only). The
 rows not met or not built are listed with their reasons in `signoff/pending`.
 
-| figure | limit | tt | ss_cold | ff_hot | 5 samples at tt | bench |
-|---|---|---|---|---|---|---|
-| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.029 | 0.095 | 0.040 | 0.44 to 1.15 | regulate |
-| trimmed error across supply and temperature (%) | 2 | 0.079 | 0.191 | 0.062 | 0.09 to 0.19 | trim |
-| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.74 | 2.85 | 1.49 | | ripple |
-| wake-up, PD release to VOUT within 2% with READY high (us) | 10 | 4.21 | 4.96 | 3.55 | | wake |
-| VOUT peak at wake (V) | 2.55 (project) | 2.502 | 2.505 | 2.502 | | wake |
-| load step 1 to 5 uA, undershoot (mV) | 80 | 23.5 | 21.5 | 24.5 | | load |
-| load step, overshoot on recovery (mV) | 20 | 0.38 | 0.44 | 0.23 | | load |
-| load step, settling to 10 mV (us) | 5 | 1.45 | 0.96 | 1.40 | | load |
-| input current with the 5 uA load (uA) | 70 | 25.4 | | | | iq |
-| power-down current, VDD and VREF (nA) | 200 | 39.4 | | | | ipd |
-| largest voltage on a 1.8 V device (V) | 1.98 | 2.27 | 2.02 | 2.36 | | stress (missed, pending) |
-| largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.30 | 0.07 | | stress |
-| READY rising threshold (% of 2.50 V) | 95 to 97 | 96.00 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
-| READY falling threshold (% of 2.50 V) | 91 to 93 | 91.98 | 91.98 | 91.96 | 91.72 to 92.38 | pg |
-| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.5 | 65.6 | 63.7 | | loop |
-| loop crossover at 1 uA (kHz) | 300 (plan) | 406 | 436 | 419 | | loop |
-| loop crossover at 5 uA (kHz) | 1000 (plan) | 647 | 683 | 636 | | loop |
-| bias start-up (us) | 2 | 0.45 | 1.23 | 0.39 | | startup |
-| logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 | | ctrl |
-| logic bench failures (RTL and gates, Icarus) | 0 | 0 | | | | logic |
+@TABLE@
 
 The steady-state figures are read over 11.5 to 13.5 us, after the wake has
 ended at every corner, and each bench prints the drift over its window (at
-most 0.87 mV, at ss_cold). The loop bench reads its tones over 16 to 21 us at
-1 uA and 27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With
-the extracted core the loop's crossover at 1 uA is 406 kHz at tt, against
-290 kHz from the same bench with the core's schematic, because the wiring of
-the plates and drivers adds about 2.4 uA of switching current from VREG,
-which raises the pass device's transconductance at light load
-(`notes/loop-crossover-extracted-core.md`). The real-number model and the logic's OpenROAD flow are not
-built yet, so their rows are pending.
+most @DRIFT@). The loop bench reads its tones over 16 to 21 us at 1 uA and
+27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With the
+extracted core the loop's crossover at 1 uA is higher than with the core's
+schematic, because the wiring of the plates and drivers adds about 2.4 uA of
+switching current from VREG, which raises the pass device's transconductance
+at light load (406 against 290 kHz at tt in the runs that
+`notes/loop-crossover-extracted-core.md` names).
+
+The datasheet, `doc/datasheet.md`, gives the pins, the operation, the
+electrical characteristics as minimum, typical and maximum over the corners,
+the trim and the plots.
+
+## Model
+
+`model/boost.sv` is a real-number SystemVerilog model of the macro for chip
+simulations (`doc/model.md`). It runs the real `rtl/ctrl.sv` on the kit's
+Verilog cell models, with the analog blocks written as their equations, and
+it runs in Icarus Verilog. Its parameters for each corner are written to
+`model/params/` by the model bench (`benches/model.py`) from block runs at
+that corner; the bench then runs the model's wake and the transistors' wake
+and prints their difference (`model_wake`, at most 20%). `make logic-bench`
+runs the logic's own bench and the self-checking bench of the logic around
+the model. `make trim-sweep` runs the trim tester on the model: the code
+picked at 27 C and 1.8 V by a four-step binary search and a look at the
+neighbour, then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
+(`doc/trim_sweep.md`).
+
+## Logic implementation
+
+`make flow` takes `rtl/ctrl.sv` through the kit's stock OpenROAD flow for
+sky130hd (`flow/`), and the `flow` bench reads its setup and hold slack at
+the slow and fast corners with a 5% derate and its violations. The flow's
+own LVS step is left out, because its deck cannot read a resistor in the
+cells' CDL as installed. The macro's benches simulate the project's own
+synthesis of the logic, which has no clock tree, while the routed block has
+23 clock buffers (listed in `signoff/pending`).
 
 ## Layout
 
@@ -107,8 +114,8 @@ side.
 In the same clean-clone run, `signoff run signoff/core.toml` found zero DRC
 errors (the kit's KLayout deck and Magic's rules) and an LVS match, and
 passed its one row, the pump's output resistance read by `benches/core_rout.sp`
-on the extracted core with VREG near 1.27 V: 4.80 kohm at tt, 5.55 kohm at
-ss_cold and 4.98 kohm at ff_hot, against 10 kohm. Its planted fault, a flying
+on the extracted core with VREG held at 1.27 V by a bench source: @ROUT@,
+against 10 kohm. Its planted fault, a flying
 capacitor's top-plate via left out, fails LVS. Magic extracts no device for
 the p-well to deep n-well and deep n-well to substrate junctions, so LVS does
 not check them.
@@ -117,7 +124,9 @@ not check them.
 
 `make sim` builds the netlists and runs the whole macro at the typical corner,
 from PD release to steady state, and prints VOUT and READY. `make check` runs
-the scripts' tests and then the sign-off.
+the scripts' tests and then the sign-off. `make flow`, `make trim-sweep` and
+`make plots` (the datasheet's plots, with Debian's python3-matplotlib) are
+not part of `make check`.
 
 The sign-off tool `signoff` must be installed. `make check` runs
 `signoff run signoff/boost.toml` for the macro and then
@@ -126,6 +135,7 @@ The sign-off tool `signoff` must be installed. `make check` runs
 yet, are listed with their reasons in `signoff/pending`, which `.ci/run`
 prints first.
 
-Tools used: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout
-and the SKY130 kit under `$PDK_ROOT`, plus Debian's python3 with numpy and
-pytest, which `.ci/run` installs.
+Tools used: ngspice, xschem, Yosys, Icarus Verilog, Magic, Netgen, KLayout,
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and the SKY130 kit
+under `$PDK_ROOT`, plus Debian's python3 with numpy and pytest, which
+`.ci/run` installs.

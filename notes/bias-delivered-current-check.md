@@ -53,7 +53,7 @@ These runs (wake at the three corners, the trim bench at ss_cold and the five mi
 
 ## The candidate's devices
 
-Against `cells/bias.sch` as it stands, the candidate changed these devices; the rest of the cell, including M9's gate now on the check's own mirror, follows the description above.
+Against `cells/bias.sch` as it stands, the candidate changed these devices, with their wiring as described above (the branch that held it did not land).
 
 | device | first check | candidate |
 |---|---|---|
