@@ -22,8 +22,11 @@ SUPPLY_STEP_US = 10.5
 CROSSING_STOP_US = 17.5
 CROSSING_WINDOWS_US = ((9.0, 10.5), (16.0, 17.5))
 
+# the search point and the crossings lie off the three corners at which the ctrl bench cleared trtol=50, and
+# under trtol=50 the wake counter wrapped at ss, 27 C and 1.8 V (notes/logic-miscount-trtol50.md)
 DECK = """withy-boost trim run: {what}
 {header}
+.option trtol=30
 .include {netlist}
 .include {root}/top/boost.spice
 .include {root}/build/spice/ctrl.spice

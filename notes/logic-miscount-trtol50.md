@@ -1,0 +1,10 @@
+# Wake counter miscount under trtol=50 off the corners
+
+The trim bench's code 8 run at ss_cold, which runs at the search point (ss, 27 C, 1.8 V, passives high), raised RUN at 8.1 us instead of about 2.9 us, so its window held the wake and the bench printed no figure ("the wake has not ended by the end of the run").
+It happened in two clean-clone `.ci/run`s under `method=gear reltol=1e-4 noopiter trtol=50` (commits c66fa58 and b348578), and the clean-clone run of commit 4a0d42b under trtol=30 passed the same run.
+Three earlier reruns of the deck did not reproduce it, because they were run without signoff's `.spiceinit` (`set ngbehavior=hsa` and the others that `SPICE_USERINIT_DIR` points to), so ngspice ran without its compatibility mode.
+With `SPICE_USERINIT_DIR` set to the run's own folder and BIAS_OK, the logic's reset, two counter bits, HOLD, CK_RUN, VREG and NG saved, the same deck repeated the miss exactly (10760 time points, RUN at 8.102 us).
+BIAS_OK and the logic's reset rose at 1.188 us and the counter counted from 1.4 us, but its bit 3 rose at 2.001 us and fell again at 2.101 us, one clock later, so a kit flop of the counter lost its state at a clock edge; the counter then ran on and wrapped several times before the decoder and the RUN flop caught a terminal count at 8.102 us.
+This is the failure of review finding 23, a flop changing state at the wrong edge, at a condition that the ctrl bench does not run: it cleared trtol=50 and 60 at tt, ss_cold and ff_hot only.
+The trim bench, whose runs all lie off the three corners (the search point at 27 C and 1.8 V, and the crossings at -40 and 85 C), now writes trtol=30 into its own decks, and its time limit is 90 minutes, because an instance with a confirming run takes about an hour under trtol=30 on 8 cores.
+The other benches run at the three corners under trtol=50. The ctrl bench should also run at 27 C and 1.8 V for each process, which it does not yet.
