@@ -279,9 +279,16 @@ one found while assembling, are below.
        is still 0.95 V (0.85 V aimed) at tt and falling at 1.5 V/us at
        ss_cold, so NG is not at its working point at RUN.
      - moderate
-     - Open. Gating RUN on the hold loop having settled, or a longer count,
-       are the candidates; the wake meets its rows at every corner meanwhile.
-     - ``wake``; listed in ``signoff/pending`` (``hold-ringing``)
+     - Open. Eight changes inside the amplifier that act only in HOLD did
+       not settle it at ss_cold, where the amplifier is biased only about
+       0.8 us before RUN (``notes/loop-hold-settling-attempts.md``). BIAS_OK
+       rises before the amplifier receives its current; a check on the
+       delivered current, run at block level, delays it by 1.4 to 2.4 us
+       and is the candidate, once it has been run in the macro
+       (``notes/bias-delivered-current-check.md``). The wake meets its rows
+       at every corner meanwhile.
+     - ``wake``; listed in ``signoff/pending`` (``hold-ringing``,
+       ``bias-overshoot``)
    * - D3
      - On a supply ramp-down in PD the tie's gate drive comes from HOLD at
        VDD level and is lost below about 0.8 V, so VOUT stays 0.75 V above
