@@ -50,23 +50,55 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/boost.toml`
-that `.ci/run` made in a clean clone of commit @COMMIT@, read from
+that `.ci/run` made in a clean clone of commit b6767f9, read from
 `build/signoff/boost/spec/values.csv` and the benches' logs. The blocks are
 simulated as schematics, except the drawn core (drivers, doubler and pass
 device), which is simulated as its extracted layout (capacitance only). The
 rows not met or not built are listed with their reasons in `signoff/pending`.
 
-@TABLE@
+| figure | limit | tt | ss_cold | ff_hot | 5 samples at tt | bench |
+|---|---|---|---|---|---|---|
+| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.029 | 0.095 | 0.040 | 0.419 to 1.150 | regulate |
+| trimmed error across supply and temperature (%) | 2 | 0.079 | 0.187 | 0.062 | 0.088 to 0.185 | trim |
+| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.73 | 2.93 | 1.46 |  | ripple |
+| wake-up, PD release to VOUT within 2% with READY high (us) | 10 | 4.21 | 4.96 | 3.55 |  | wake |
+| VOUT peak at wake (V) | 2.55 (project) | 2.502 | 2.505 | 2.502 |  | wake |
+| load step 1 to 5 uA, undershoot (mV) | 80 | 23.3 | 21.5 | 24.4 |  | load |
+| load step, overshoot on recovery (mV) | 20 | 0.38 | 0.46 | 0.22 |  | load |
+| load step, settling to 10 mV (us) | 5 | 1.45 | 0.96 | 1.40 |  | load |
+| input current with the 5 uA load (uA) | 70 | 25.5 |  |  |  | iq |
+| power-down current, VDD and VREF (nA) | 200 | 40.3 |  |  |  | ipd |
+| largest voltage on a 1.8 V device (V) | 1.98 | 2.27 | 2.02 | 2.36 |  | stress (missed, pending) |
+| largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.30 | 0.07 |  | stress |
+| READY rising threshold (% of 2.50 V) | 95 to 97 | 96.00 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
+| READY falling threshold (% of 2.50 V) | 91 to 93 | 91.97 | 91.98 | 91.96 | 91.72 to 92.38 | pg |
+| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.7 | 65.7 | 64.5 |  | loop |
+| loop crossover at 1 uA (kHz) | 300 (plan) | 407 | 437 | 418 | | loop |
+| loop crossover at 5 uA (kHz) | 1000 (plan) | 646 | 683 | 636 | | loop |
+| bias start-up (us) | 2 | 0.45 | 1.23 | 0.39 |  | startup |
+| logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 |  | ctrl |
+| logic bench failures (RTL, gates and model, Icarus) | 0 | 0 |  |  |  | logic |
+| model wake-up against the transistors (%) | 20 | 7.19 | 8.88 | 5.20 |  | model (model against the transistors) |
+| routed logic, worst setup slack of slow and fast (ns) | 0 | 4.990 | | | | flow (no corner) |
+| routed logic, worst hold slack of slow and fast (ns) | 0 | 0.153 | | | | flow (no corner) |
+| routed logic, routing and DRC violations | 0 | 0 | | | | flow (no corner) |
 
 The steady-state figures are read over 11.5 to 13.5 us, after the wake has
 ended at every corner, and each bench prints the drift over its window (at
-most @DRIFT@). The loop bench reads its tones over 16 to 21 us at 1 uA and
+most 0.86 mV, ripple at ss_cold). The loop bench reads its tones over 16 to 21 us at 1 uA and
 27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With the
 extracted core the loop's crossover at 1 uA is higher than with the core's
 schematic, because the wiring of the plates and drivers adds about 2.4 uA of
 switching current from VREG, which raises the pass device's transconductance
 at light load (406 against 290 kHz at tt in the runs that
 `notes/loop-crossover-extracted-core.md` names).
+
+The macro's rows run under the solver options `method=gear reltol=1e-4
+noopiter trtol=50`, and the trim bench, whose runs lie off the three
+corners, under trtol=30 in its own decks, because under trtol=50 the wake
+counter lost a clock at ss, 27 C and 1.8 V (`notes/logic-miscount-trtol50.md`).
+That run took 6848 s of wall time on 8 cores and 700 CPU-minutes, against the
+aim of 30 minutes and 200 CPU-minutes (pending, `ci-time`).
 
 The datasheet, `doc/datasheet.md`, gives the pins, the operation, the
 electrical characteristics as minimum, typical and maximum over the corners,
@@ -114,7 +146,7 @@ side.
 In the same clean-clone run, `signoff run signoff/core.toml` found zero DRC
 errors (the kit's KLayout deck and Magic's rules) and an LVS match, and
 passed its one row, the pump's output resistance read by `benches/core_rout.sp`
-on the extracted core with VREG held at 1.27 V by a bench source: @ROUT@,
+on the extracted core with VREG held at 1.27 V by a bench source: 7.65 kohm at tt, 8.04 kohm at ss_cold and 8.26 kohm at ff_hot,
 against 10 kohm. Its planted fault, a flying
 capacitor's top-plate via left out, fails LVS. Magic extracts no device for
 the p-well to deep n-well and deep n-well to substrate junctions, so LVS does

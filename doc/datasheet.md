@@ -107,34 +107,35 @@ highest of the three corners, each with its corner. Where a row has five
 mismatch samples at tt (fixed seeds), their range is given too.
 
 The figures come from the whole sign-off run (`signoff run
-signoff/boost.toml`) that `.ci/run` made in a clean clone, whose results were
-recorded at commit c6e1877. In the view column, "schematic, extracted core"
-means that the blocks are simulated as their schematics and the drawn core as
-its extracted layout, with capacitance only. No figure comes from a model.
+signoff/boost.toml`) that `.ci/run` made in a clean clone of commit b6767f9.
+In the view column, "schematic, extracted core" means that the blocks are
+simulated as their schematics and the drawn core as its extracted layout,
+with capacitance only. Only the last row comes from the real-number model,
+which it compares with the transistors' wake.
 
 | parameter | min | typ | max | 5 samples at tt | limit | unit | bench | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| output error at code 8 | 0.029 (tt) | 0.029 | 0.095 (ss_cold) | 0.44 to 1.15 | 2 at tt, 4.5 (stretch 3) | % | regulate | schematic, extracted core | met |
-| trimmed error across supply and temperature | 0.062 (ff_hot) | 0.079 | 0.191 (ss_cold) | 0.09 to 0.19 | 2 | % | trim | schematic, extracted core | met |
-| ripple at 5 uA, peak to peak | 1.49 (ff_hot) | 1.74 | 2.85 (ss_cold) | | 20 (stretch 10) | mV | ripple | schematic, extracted core | met |
+| output error at code 8 | 0.029 (tt) | 0.029 | 0.095 (ss_cold) | 0.42 to 1.15 | 2 at tt, 4.5 (stretch 3) | % | regulate | schematic, extracted core | met |
+| trimmed error across supply and temperature | 0.062 (ff_hot) | 0.079 | 0.187 (ss_cold) | 0.088 to 0.185 | 2 | % | trim | schematic, extracted core | met |
+| ripple at 5 uA, peak to peak | 1.46 (ff_hot) | 1.73 | 2.93 (ss_cold) | | 20 (stretch 10) | mV | ripple | schematic, extracted core | met |
 | wake-up, PD release to VOUT within 2% with READY high | 3.55 (ff_hot) | 4.21 | 4.96 (ss_cold) | | 10 | us | wake | schematic, extracted core | met |
 | VOUT peak at wake | 2.502 (tt, ff_hot) | 2.502 | 2.505 (ss_cold) | | 2.55 (project) | V | wake | schematic, extracted core | met |
-| load step 1 to 5 uA, undershoot | 21.5 (ss_cold) | 23.5 | 24.5 (ff_hot) | | 80 | mV | load | schematic, extracted core | met |
-| load step, overshoot on recovery | 0.23 (ff_hot) | 0.38 | 0.44 (ss_cold) | | 20 | mV | load | schematic, extracted core | met |
+| load step 1 to 5 uA, undershoot | 21.5 (ss_cold) | 23.3 | 24.4 (ff_hot) | | 80 | mV | load | schematic, extracted core | met |
+| load step, overshoot on recovery | 0.22 (ff_hot) | 0.38 | 0.46 (ss_cold) | | 20 | mV | load | schematic, extracted core | met |
 | load step, settling to 10 mV | 0.96 (ss_cold) | 1.45 | 1.45 (tt) | | 5 | us | load | schematic, extracted core | met |
-| input current with the 5 uA load, tt only | | 25.4 | | | 70 | uA | iq | schematic, extracted core | met |
-| power-down current, VDD and VREF, no load, tt only | | 39.4 | | | 200 | nA | ipd | schematic, extracted core | met |
+| input current with the 5 uA load, tt only | | 25.5 | | | 70 | uA | iq | schematic, extracted core | met |
+| power-down current, VDD and VREF, no load, tt only | | 40.3 | | | 200 | nA | ipd | schematic, extracted core | met |
 | largest voltage across a 1.8 V device | 2.02 (ss_cold) | 2.27 | 2.36 (ff_hot) | | 1.98 | V | stress | schematic, extracted core | **not met** |
 | largest VREG - VDD | 0.07 (ff_hot) | 0.18 | 0.30 (ss_cold) | | 0.4 (project) | V | stress | schematic, extracted core | met |
 | READY rising threshold | 95.96 (ff_hot) | 96.00 | 96.01 (ss_cold) | 95.72 to 96.41 | 95 to 97 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
-| READY falling threshold | 91.96 (ff_hot) | 91.98 | 91.98 (tt, ss_cold) | 91.72 to 92.38 | 91 to 93 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
-| loop phase margin, worse of 1 uA and 5 uA | 63.7 (ff_hot) | 66.5 | 66.5 (tt) | | 45 min | deg | loop | schematic, extracted core | met |
-| loop crossover at 1 uA | 406 (tt) | 406 | 436 (ss_cold) | | 300 min (plan) | kHz | loop | schematic, extracted core | met |
-| loop crossover at 5 uA | 636 (ff_hot) | 647 | 683 (ss_cold) | | 1000 max (plan) | kHz | loop | schematic, extracted core | met |
+| READY falling threshold | 91.96 (ff_hot) | 91.97 | 91.98 (ss_cold) | 91.72 to 92.38 | 91 to 93 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
+| loop phase margin, worse of 1 uA and 5 uA | 64.5 (ff_hot) | 66.7 | 66.7 (tt) | | 45 min | deg | loop | schematic, extracted core | met |
+| loop crossover at 1 uA | 407 (tt) | 407 | 437 (ss_cold) | | 300 min (plan) | kHz | loop | schematic, extracted core | met |
+| loop crossover at 5 uA | 636 (ff_hot) | 646 | 683 (ss_cold) | | 1000 max (plan) | kHz | loop | schematic, extracted core | met |
 | bias start-up | 0.39 (ff_hot) | 0.45 | 1.23 (ss_cold) | | 2 | us | startup | schematic (bias) | met |
 | logic edges on transistors against the RTL, errors | 0 | 0 | 0 | | 0 (project) | | ctrl | kit cells as transistors | met |
-| logic bench failures, RTL and gates | | 0 | | | 0 | | logic | Icarus, no corner | met |
-| model wake-up against the transistors | | | | | 20 | % | model | model | not built |
+| logic bench failures, RTL, gates and the logic around the model | | 0 | | | 0 | | logic | Icarus, no corner | met |
+| model wake-up against the transistors | 5.20 (ff_hot) | 7.19 | 8.88 (ss_cold) | | 20 | % | model | model against schematic, extracted core | met |
 
 The overvoltage row is not met. The largest differences are on internal
 nodes of the kit's standard cells in the logic, which run on VDD. Their stack
@@ -142,8 +143,9 @@ and latch nodes are kicked about 0.45 V past a rail by their own input and
 clock edges (2.27 V at tt). The analog cells peak at 2.15 V at tt. A
 regulated, lower rail for the logic is the candidate fix.
 
-The wake and load rows were run again for the plots below, on this
-revision's circuits, with
+The wake and load rows were run again for the plots below, at commit
+4a9d981, whose circuits are this revision's but whose solver options left
+trtol at its default (the sign-off run above used trtol=50), with
 
     signoff sim signoff/boost.toml wake --corner tt,ss_cold,ff_hot --samples 0
     signoff sim signoff/boost.toml load --corner tt --samples 0
@@ -152,7 +154,7 @@ The cell list that signoff writes beside each deck heads the core as
 "extracted by Magic", and its log names the other 20 cells (the blocks and
 the logic's kit cells) as "Schematic of" cells. Its own table therefore
 calls these rows "met on the schematic", although the core is extracted.
-The runs printed the following, equal to the table above where they overlap.
+The runs printed the following. Where they overlap the table above, they differ from it by at most 0.2 mV (undershoot at tt), from the solver options.
 
 | figure | tt | ss_cold | ff_hot | unit | bench |
 |---|---|---|---|---|---|
@@ -202,7 +204,8 @@ The sweep of all 16 codes against temperature runs on the real-number model.
 ## Logic implementation
 
 The figures in this section come from `signoff sim signoff/boost.toml flow -j 2`
-at commit 6f2e966.
+at commit 6f2e966, whose logic and flow are this revision's. The sign-off run
+above gave the same worst slacks, 4.990 ns of setup and 0.153 ns of hold, with 0 violations.
 
 The controller (rtl/ctrl.sv) is placed and routed by the PDK's stock OpenROAD
 flow for sky130hd, run by `make flow`. CLK is constrained at 100 ns (10 MHz)
@@ -250,9 +253,9 @@ are simulated as schematics.
 
 In the clean-clone run that gave the table above, the drawn core had zero
 DRC errors (the kit's KLayout deck and Magic's rules) and an LVS match. Its
-output resistance, open loop with VREG near 1.27 V (core_rout bench, on the
-extracted core), was 4.80 kohm at tt, 5.55 kohm at ss_cold and 4.98 kohm at
-ff_hot, against 10 kohm. Magic extracts no device for the p-well to deep
+output resistance, with VREG held at 1.27 V by a bench source and the load
+stepped from 5 to 15 uA (core_rout bench, on the extracted core), was
+7.65 kohm at tt, 8.04 kohm at ss_cold and 8.26 kohm at ff_hot, against 10 kohm. Magic extracts no device for the p-well to deep
 n-well and deep n-well to substrate junctions, so LVS does not check them,
 and the simulations have neither junction because the kit's diode models for
 them stall ngspice in the macro. The largest VREG - VDD (stress bench)
@@ -280,18 +283,27 @@ level shaded.
 Both plots are made by `make plots`, which runs the two commands above and
 then `scripts/plots.py` on their raw files.
 
+## Model
+
+A real-number SystemVerilog model of the macro, `model/boost.sv`, is
+described in `doc/model.md`. Its parameters at each corner come from block
+runs by the model bench. In the sign-off run above, its wake-up time differed
+from the transistors' by 7.19% at tt, 8.88% at ss_cold and 5.20% at ff_hot (limit 20%).
+
 ## Open items
 
-These items stand open in this revision, besides the overvoltage row.
+These items stand open in this revision, besides the overvoltage row. Each
+has its row and reason in `signoff/pending`.
 
-- The real-number model, its wake-up agreement row, the tester script and
-  the model's trim sweep are not built yet.
 - The amplifier's offset sigma is 2.9 mV at tt (ea_open bench, five samples)
   against its 2 mV budget. The trim takes it up.
 - The bias current overshoots by about 64% at start-up at tt, and the bias
-  cell draws 2.4 uA at ff_hot against its 2 uA budget.
+  cell draws 2.4 uA at ff_hot against its 2 uA budget. BIAS_OK rises before
+  the amplifier and the comparator receive their currents.
 - The pass-alone loop of the hold state has not settled by RUN at tt and
-  ss_cold. The wake still meets its rows at every corner.
+  ss_cold, and the soft start's reference starts short of FB at ss_cold. The
+  wake still meets its rows at every corner.
 - On a supply ramp-down in power-down, VOUT stays 0.75 V above VDD at the
   end of the ramp at tt, because the tie to VDD loses its gate drive below
   about 0.8 V.
+- The whole sign-off run takes longer than its 30-minute aim on 8 cores.

@@ -130,18 +130,19 @@ at a list of points for the trim tester (`make trim-sweep`, results in
 
 ## Agreement with the transistors
 
-The model bench (`signoff sim signoff/boost.toml model --corner CORNER`, one
-run at each corner) compares the wake from PD release to VOUT within 2% of
-its final level with READY high, at code 8 with 5 uA. The transistor wake is
-the macro with the drawn core as its extracted layout (capacitance only) and
-the other blocks as schematics. The pump resistance is read on the extracted
-core at VREG = 1.27 V.
+The model bench compares the wake from PD release to VOUT within 2% of its
+final level with READY high, at code 8 with 5 uA. The transistor wake is the
+macro with the drawn core as its extracted layout (capacitance only) and the
+other blocks as schematics. The pump resistance is read on the extracted core
+at VREG = 1.27 V. The figures below come from the model bench in the
+clean-clone `.ci/run` of commit b6767f9, which also wrote the committed
+parameter files.
 
 | corner | model wake (us) | transistor wake (us) | error (%) | pump resistance (kohm) |
 |---|---|---|---|---|
-| tt | 4.505 | 4.204 | 7.17 | 7.80 |
-| ss_cold | 5.405 | 4.965 | 8.86 | 8.87 |
-| ff_hot | 3.705 | 3.523 | 5.17 | 8.27 |
+| tt | 4.505 | 4.203 | 7.19 | 7.80 |
+| ss_cold | 5.405 | 4.964 | 8.88 | 8.89 |
+| ff_hot | 3.705 | 3.522 | 5.20 | 8.27 |
 
 The model is slow at every corner. On transistors the hold loop rings about
 its target until RUN, and the pump's first clocks and the amplifier's state
