@@ -216,6 +216,12 @@ def test_core_rout_drift_is_the_larger_of_both_windows():
     figures = core_rout(vectors)
     assert figures["drift_mv"] == pytest.approx(2.0, rel=1e-3)
 
+    vectors = pump_vectors()
+    time = vectors["time"]
+    vectors["vout"] = vectors["vout"] - 1e3 * np.minimum(time, 10e-6)
+    figures = core_rout(vectors)
+    assert figures["drift_mv"] == pytest.approx(2.0, rel=2e-2)
+
 
 def test_core_rout_missing_short_or_garbled_input_fails(tmp_path, monkeypatch):
     for name in ("vout", "vreg", "i(@iload[current])"):

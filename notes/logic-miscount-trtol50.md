@@ -6,6 +6,6 @@ Three earlier reruns of the deck did not reproduce it, because they were run wit
 With `SPICE_USERINIT_DIR` set to the run's own folder and BIAS_OK, the logic's reset, two counter bits, HOLD, CK_RUN, VREG and NG saved, the same deck repeated the miss exactly (10760 time points, RUN at 8.102 us).
 BIAS_OK and the logic's reset rose at 1.188 us and the counter counted from 1.4 us, but its bit 3 rose at 2.001 us and fell again at 2.101 us, one clock later, so a kit flop of the counter lost its state at a clock edge; the counter then ran on and wrapped several times before the decoder and the RUN flop caught a terminal count at 8.102 us.
 This is the failure of review finding 23, a flop changing state at the wrong edge, at a condition that the ctrl bench does not run: it cleared trtol=50 and 60 at tt, ss_cold and ff_hot only.
-The trim bench, whose runs all lie off the three corners (the search point at 27 C and 1.8 V, and the crossings at -40 and 85 C), now writes trtol=30 into its own decks, and its time limit is 90 minutes, because an instance with a confirming run takes about an hour under trtol=30 on 8 cores.
+The trim bench, whose runs all lie off the three corners (the search point at 27 C and 1.8 V, and the crossings at -40 and 85 C), now writes trtol=30 into its own decks and keeps its 60-minute limit: in the clean-clone run of commit b6767f9 an instance took 33 to 36 minutes, and 42 to 46 with a confirming run, on 8 cores with nothing else running. The earlier run under trtol=30 that hit the limit shared the machine with three helper runs.
 The ctrl bench alone, run by hand at ss, 27 C and 1.8 V under the same options (its ss_cold header with `.temp 27` and `vdd=1.8`, with signoff's `.spiceinit`), found no edge error (70 edges, 0 errors, RUN never fell), so the logic alone does not show the miss that it shows inside the macro, and the ctrl bench does not prove the options for the macro away from the corners.
 The other benches run at the three corners under trtol=50, where the macro's runs so far have raised RUN on time.
