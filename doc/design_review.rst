@@ -422,8 +422,14 @@ Second reading of the plan
      - moderate
      - The model's parameters come from block runs at -40, 27 and 85 C and
        at the supply limits for each process, and a make target runs the
-       tester and the 16-code sweep on the model.
-     - the model, not built yet; listed pending
+       tester and the 16-code sweep on the model. As built, the model bench
+       takes the amplifier's offset and its slopes 0.1 V and 25 C away from
+       each corner, and every other parameter at the corner itself, so the
+       model's temperature coefficient is the offset's alone; block runs at
+       -40, 27 and 85 C for each process are not made yet.
+     - the model bench (``model_wake``) and ``make trim-sweep``
+       (``doc/trim_sweep.md``); the part not built is in the closing note
+       of this revision
 
 Change: the amplifier idles until RUN
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
