@@ -428,8 +428,8 @@ Second reading of the plan
        model's temperature coefficient is the offset's alone; block runs at
        -40, 27 and 85 C for each process are not made yet.
      - the model bench (``model_wake``) and ``make trim-sweep``
-       (``doc/trim_sweep.md``); the part not built is in the closing note
-       of this revision
+       (``doc/trim_sweep.md``); the part not built is listed pending
+       (``model-temperature``)
 
 Change: the amplifier idles until RUN
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
