@@ -6,11 +6,11 @@ withy-boost load step: 1 to 5 uA with a 100 ns edge at 10 us, code 8
 .include benches/macro.spice
 .include benches/trim_pins.spice
 xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run)
+.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.bias_ok) v(clk)
 
 .control
 set num_threads=1
 tran 2n 16u 0 5n
-write load.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run)
+write load.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.bias_ok) v(clk)
 .endc
 .end

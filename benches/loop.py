@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import covers, pd_release, run_falls, vector, wake, window  # noqa: E402
+from measure import count_errors, covers, pd_release, run_falls, vector, wake, wake_clocks, window  # noqa: E402
 from spicerun import BenchError, read_raw  # noqa: E402
 
 BASE_HZ = 200e3
@@ -113,7 +113,11 @@ def settled(vectors):
     drifts = []
     for start, stop in WINDOWS.values():
         drifts.append(abs(window(time, without_tones(time, vout, frequencies, start, stop), start, stop)[1]))
-    values = {"run_falls": run_falls(time, vector(vectors, "xdut.run"), pd, vdd), "drift_mv": 1e3 * max(drifts)}
+    run = vector(vectors, "xdut.run")
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
+                         pd_release(time, pd, vdd))
+    values = {"run_falls": run_falls(time, run, pd, vdd), "wake_clocks": clocks, "count_errors": count_errors(clocks),
+              "drift_mv": 1e3 * max(drifts)}
     start, _ = WINDOWS["1ua"]
     before = time <= start
     level = window(time, vout, start, start + 2e-6)[0]

@@ -14,11 +14,11 @@ vtone3 tone2 tone3 sin(0 1m 600k)
 vtone5 tone3 tone5 sin(0 1m 1meg)
 vtone8 tone5 tone8 sin(0 1m 1.6meg)
 vtone13 tone8 FB sin(0 1m 2.6meg)
-.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(fb) v(fb_ea)
+.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.bias_ok) v(clk) v(fb) v(fb_ea)
 
 .control
 set num_threads=1
 tran 2n 32u 0 5n
-write loop.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(fb) v(fb_ea)
+write loop.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.bias_ok) v(clk) v(fb) v(fb_ea)
 .endc
 .end

@@ -13,6 +13,10 @@ WAKE_BAND = 0.02
 SETTLE_BAND_V = 0.010
 PD_GUARD = 20e-9
 
+# clock rises from BIAS_OK to RUN: two through the reset synchroniser and sixteen counts, and one
+# more when BIAS_OK meets a clock edge inside the first flop's recovery time
+WAKE_CLOCKS = (18, 19)
+
 # steady-state windows (s), after the wake has ended at every corner
 WINDOW = (11.5e-6, 13.5e-6)
 PD_WINDOW = (10e-6, 12e-6)
@@ -90,6 +94,25 @@ def run_falls(time, run, pd, vdd):
     return int(np.count_nonzero(pd_low))
 
 
+def wake_clocks(time, bias_ok, clock, run, vdd, release):
+    """Clock rises after BIAS_OK's first rise past PD release, up to and including RUN's first rise."""
+    bias_rises = crossings(time, bias_ok - 0.5 * vdd, 0.0, rising=True)
+    bias_rises = bias_rises[bias_rises >= release]
+    if bias_rises.size == 0:
+        raise BenchError("BIAS_OK never rises after PD release")
+    run_rises = crossings(time, run - 0.5 * vdd, 0.0, rising=True)
+    run_rises = run_rises[run_rises > bias_rises[0]]
+    if run_rises.size == 0:
+        raise BenchError("RUN never rises after BIAS_OK")
+    clock_rises = crossings(time, clock - 0.5 * vdd, 0.0, rising=True)
+    return int(np.count_nonzero((clock_rises > bias_rises[0]) & (clock_rises <= run_rises[0])))
+
+
+def count_errors(clocks):
+    """1 when the wake counter raised RUN after another number of clocks than the logic's."""
+    return 0 if clocks in WAKE_CLOCKS else 1
+
+
 def last_time(time, condition, after):
     """Last time after `after` at which condition holds, or `after` if it never does."""
     hits = np.nonzero(condition & (time >= after))[0]
@@ -114,7 +137,9 @@ def macro(vectors):
 
 
 def common(vectors, time, vdd, pd, release, final, stop=np.inf):
-    figures = {"run_falls": run_falls(time, vector(vectors, "xdut.run"), pd, vdd)}
+    run = vector(vectors, "xdut.run")
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd, release)
+    figures = {"run_falls": run_falls(time, run, pd, vdd), "wake_clocks": clocks, "count_errors": count_errors(clocks)}
     before = time <= stop
     end = wake(time[before], vector(vectors, "vout")[before], vector(vectors, "ready")[before], vdd[before],
                release, final)

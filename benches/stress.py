@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import run_falls, vector  # noqa: E402
+from measure import count_errors, pd_release, run_falls, vector, wake_clocks  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
 
 LOW_VOLTAGE_MODELS = {
@@ -155,7 +155,8 @@ def main():
         handle.write(f".include {os.path.join(root, 'benches/macro.spice')}\n")
         handle.write(f".include {os.path.join(root, 'benches/trim_pins.spice')}\n")
         handle.write("xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost\n")
-        saved = nodes + ["vdd", "pd", "xdut.run", "xdut.vreg"]
+        saved = nodes + [node for node in ("vdd", "pd", "clk", "xdut.run", "xdut.vreg", "xdut.bias_ok")
+                         if node not in nodes]
         for start in range(0, len(saved), 20):
             handle.write(".save " + " ".join(f"v({n})" for n in saved[start:start + 20]) + "\n")
         handle.write(f".control\nset num_threads=1\ntran 2n {STOP * 1e6:g}u 0 2n\n")
@@ -172,7 +173,13 @@ def main():
     print(f"stress: worst device {device}, terminals {TERMINALS[pair[0]]}-{TERMINALS[pair[1]]}, "
           f"at {when * 1e6:.3f} us", file=sys.stderr)
     print(f"devices = {len(devices)}")
-    print(f"run_falls = {run_falls(time, vector(vectors, 'xdut.run'), vector(vectors, 'pd'), vdd)}")
+    pd = vector(vectors, "pd")
+    run = vector(vectors, "xdut.run")
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
+                         pd_release(time, pd, vdd))
+    print(f"run_falls = {run_falls(time, run, pd, vdd)}")
+    print(f"wake_clocks = {clocks}")
+    print(f"count_errors = {count_errors(clocks)}")
     print(f"vreg_over_vdd_v = {float((vector(vectors, 'xdut.vreg') - vdd).max()):.4f}")
     print(f"vmax_v = {vmax:.4f}")
 

@@ -1,12 +1,12 @@
 """Trim on transistors: the code picked at 27 C and 1.8 V, then the mean output across supply and temperature."""
 
 import os
-import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import TARGET_V, mean, pd_release, run_falls, vector, wake, window  # noqa: E402
-from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
+from measure import (TARGET_V, count_errors, mean, pd_release, run_falls, vector, wake,  # noqa: E402
+                     wake_clocks, window)
+from spicerun import BenchError, environment, macro_run, read_raw  # noqa: E402
 
 SEARCH_POINT = (1.8, 27.0)
 CROSSING_TEMPS = (-40.0, 85.0)
@@ -21,41 +21,7 @@ CODE_WINDOW_US = (11.5, 13.5)
 SUPPLY_STEP_US = 10.5
 CROSSING_STOP_US = 17.5
 CROSSING_WINDOWS_US = ((9.0, 10.5), (16.0, 17.5))
-
-# the search point and the crossings lie off the three corners at which the ctrl bench cleared trtol=50, and
-# under trtol=50 the wake counter wrapped at ss, 27 C and 1.8 V (notes/logic-miscount-trtol50.md)
-DECK = """withy-boost trim run: {what}
-{header}
-.option trtol=30
-.include {netlist}
-.include {root}/top/boost.spice
-.include {root}/build/spice/ctrl.spice
-.param v_start = {{vdd}} t_rise = 10n t_clock = 0.5u t_wake = 1u t_step = 30u t_sleep = 40u t_fall = 50u
-.param t_supply = {t_supply}u dvdd = {dvdd} iload = 5u iload_step = 5u
-.include {root}/benches/macro.spice
-{trim_pins}
-xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.save {vectors}
-.control
-set num_threads=1
-tran 2n {stop}u 0 5n
-write {raw} {vectors}
-.endc
-.end
-"""
-
-
-def trim_pins(code, vdd):
-    return "\n".join(f"vtrim{bit} trim{bit}_source 0 {((code >> bit) & 1) * vdd:g}" for bit in range(4))
-
-
-def header_at(header_text, vdd, temp):
-    """The corner's header with its supply and temperature replaced."""
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header_text)
-    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
-    if temps != 1 or supplies != 1:
-        raise BenchError("the corner header has no single .temp and .param vdd line")
-    return text
+CROSSING_TMAX_NS = 5.0
 
 
 def predicted_outputs(vout_centre, ratios):
@@ -100,43 +66,37 @@ def settled_means(vectors, windows_us):
     vdd = vector(vectors, "vdd")
     pd = vector(vectors, "pd")
     vout = vector(vectors, "vout")
+    run = vector(vectors, "xdut.run")
     results = [window(time, vout, a * 1e-6, b * 1e-6) for a, b in windows_us]
     first = windows_us[0][0] * 1e-6
     before = time <= first
-    end = wake(time[before], vout[before], vector(vectors, "ready")[before], vdd[before],
-               pd_release(time, pd, vdd), results[0][0])
-    return results, run_falls(time, vector(vectors, "xdut.run"), pd, vdd), end
+    release = pd_release(time, pd, vdd)
+    end = wake(time[before], vout[before], vector(vectors, "ready")[before], vdd[before], release, results[0][0])
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd, release)
+    return results, run_falls(time, run, pd, vdd), end, clocks
 
 
 class Runner:
     def __init__(self, env, root):
         self.env = env
         self.root = root
-        with open(env["SIGNOFF_HEADER"]) as handle:
-            self.header = handle.read()
         self.falls = 0
+        self.count_errors = 0
         self.drifts = []
         self.log = []
 
-    def run(self, name, code, vdd, temp, windows_us, stop_us, t_supply_us=30.0, dvdd=0.0, taps=False):
-        vectors = ["v(vdd)", "v(pd)", "v(vout)", "v(ready)", "v(xdut.run)"]
-        if taps:
-            vectors += ["v(xdut.top)"] + [f"v({tap})" for tap in TAPS]
-        deck = os.path.join(self.env["SIGNOFF_DIR"], name + ".sp")
-        raw = os.path.join(self.env["SIGNOFF_DIR"], name + ".raw")
-        with open(deck, "w") as handle:
-            handle.write(DECK.format(what=f"code {code}, {vdd:g} V (+{dvdd:g} V), {temp:g} C",
-                                     header=header_at(self.header, vdd, temp), netlist=self.env["SIGNOFF_NETLIST"],
-                                     root=self.root, t_supply=t_supply_us, dvdd=dvdd,
-                                     trim_pins=trim_pins(code, vdd), vectors=" ".join(vectors),
-                                     stop=stop_us, raw=raw))
-        run_ngspice(deck)
+    def run(self, name, code, vdd, temp, windows_us, stop_us, t_supply_us=30.0, dvdd=0.0, tmax_ns=2.0,
+            taps=False):
+        raw = macro_run(self.env, self.root, code, vdd, temp, stop_us, t_supply_us=t_supply_us, dvdd=dvdd,
+                        tmax_ns=tmax_ns)
         data = read_raw(raw)
-        results, falls, end = settled_means(data, windows_us)
+        results, falls, end, clocks = settled_means(data, windows_us)
         self.falls += falls
+        self.count_errors += count_errors(clocks)
         self.drifts += [abs(drift) for _, drift in results]
         self.log.append(f"{name}: code {code}, means {' '.join(f'{m:.4f}' for m, _ in results)} V, "
-                        f"drifts {' '.join(f'{1e3 * d:+.2f}' for _, d in results)} mV, wake ends {end * 1e6:.2f} us")
+                        f"drifts {' '.join(f'{1e3 * d:+.2f}' for _, d in results)} mV, wake ends {end * 1e6:.2f} us, "
+                        f"{clocks} clocks from BIAS_OK to RUN, raw file {raw}")
         ratios = None
         if taps:
             a, b = (t * 1e-6 for t in windows_us[0])
@@ -166,7 +126,8 @@ def main():
     low, high = CROSSING_SUPPLIES
     for crossing_temp in CROSSING_TEMPS:
         means, _ = runner.run(f"crossing{crossing_temp:+.0f}c", code, low, crossing_temp, CROSSING_WINDOWS_US,
-                              CROSSING_STOP_US, t_supply_us=SUPPLY_STEP_US, dvdd=round(high - low, 3))
+                              CROSSING_STOP_US, t_supply_us=SUPPLY_STEP_US, dvdd=round(high - low, 3),
+                              tmax_ns=CROSSING_TMAX_NS)
         outputs += means
     for line in runner.log:
         print(f"trim: {line}", file=sys.stderr)
@@ -174,6 +135,7 @@ def main():
     print(f"code = {code}")
     print(f"runs = {len(runner.log)}")
     print(f"run_falls = {runner.falls}")
+    print(f"count_errors = {runner.count_errors}")
     print(f"drift_mv = {1e3 * max(runner.drifts):.4f}")
     print(f"vout_err_pct = {error_pct(outputs):.4f}")
 

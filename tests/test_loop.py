@@ -107,6 +107,10 @@ def test_a_window_that_oscillates_reads_no_margin():
     assert figures(analyse({"time": time, "fb": returned, "fb_ea": injected, "vout": rippled}))["oscillating"] == 0
 
 
+def clock(time):
+    return np.where((time >= 0.5e-6) & (((time - 0.5e-6) / 100e-9) % 1.0 < 0.5), 1.8, 0.0)
+
+
 def test_drift_is_read_past_the_tones_and_run_falls_counted():
     from loop import settled
     time = np.linspace(0, STOP, 64001)
@@ -116,11 +120,13 @@ def test_drift_is_read_past_the_tones_and_run_falls_counted():
         vout[time < 3e-6] = 1.8
         run = np.where((time > 3.5e-6) & ((time < 5e-6) | (time > 6e-6)), 1.8, 0.0)
         vectors = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(time < 1e-6, 1.8, 0.0),
-                   "vout": vout, "ready": np.where(time > 4e-6, 1.8, 0.0), "xdut.run": run}
+                   "vout": vout, "ready": np.where(time > 4e-6, 1.8, 0.0), "xdut.run": run,
+                   "xdut.bias_ok": np.where(time > 1.75e-6, 1.8, 0.0), "clk": clock(time)}
         values = settled(vectors)
         # a ramp of 0.1 mV/us over 5 us windows: the halves' means differ by 0.25 mV
         assert values["drift_mv"] == pytest.approx(0.25, abs=0.01)
         assert values["run_falls"] == 1
+        assert values["wake_clocks"] == 18 and values["count_errors"] == 0
         assert values["wake_end_us"] == pytest.approx(4.0, abs=0.01)
 
 
@@ -129,9 +135,12 @@ def test_settled_without_a_wake_still_reads_drift_and_falls():
     time = np.linspace(0, STOP, 64001)
     vectors = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(time < 1e-6, 1.8, 0.0),
                "vout": 2.5 + 0.3 * np.sin(2 * np.pi * 170e3 * time), "ready": np.zeros_like(time),
-               "xdut.run": np.where(time > 3.5e-6, 1.8, 0.0)}
+               "xdut.run": np.where(time > 5.3e-6, 1.8, 0.0), "xdut.bias_ok": np.where(time > 1.75e-6, 1.8, 0.0),
+               "clk": clock(time)}
     values = settled(vectors)
     assert "wake_end_us" not in values and values["run_falls"] == 0 and values["drift_mv"] > 0
+    # RUN 18 clocks late
+    assert values["wake_clocks"] == 36 and values["count_errors"] == 1
 
 
 def test_lowest_tone_past_minus_180_degrees_keeps_its_branch():

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from conftest import write_raw
-from measure import (LOAD_STEP, WINDOW, core_rout, crossings, ipd, iq, load, main, mean, peak_to_peak,
-                     regulate, ripple, run_falls, wake, wake_figures, window)
+from measure import (LOAD_STEP, WINDOW, core_rout, count_errors, crossings, ipd, iq, load, main, mean, peak_to_peak,
+                     regulate, ripple, run_falls, wake, wake_clocks, wake_figures, window)
 from spicerun import BenchError, read_raw
 
 STEP = 1e-9
@@ -19,7 +19,11 @@ def macro_vectors(vout, ready_at=4e-6, run_edges=((3.5e-6, None),), pd_release=1
     for rise, fall in run_edges:
         run[(TIME >= rise) & ((TIME < fall) if fall else True)] = VDD
     ready = np.where(TIME >= ready_at, VDD, 0.0)
+    # BIAS_OK 18 clock rises before the first RUN rise
+    bias_ok = np.where(TIME > run_edges[0][0] - 1.85e-6, VDD, 0.0)
+    clock = np.where((TIME >= 0.5e-6) & (((TIME - 0.5e-6) / 100e-9) % 1.0 < 0.5), VDD, 0.0)
     return {"time": TIME, "vdd": vdd, "pd": pd, "xdut.run": run, "ready": ready, "vout": vout,
+            "xdut.bias_ok": bias_ok, "clk": clock,
             "xdut.vreg": 0.5 * vout, "i(vsupply)": np.full_like(TIME, -30e-6),
             "i(vreference)": np.full_like(TIME, -0.5e-6)}
 
@@ -241,3 +245,35 @@ def test_core_rout_missing_short_or_garbled_input_fails(tmp_path, monkeypatch):
     (tmp_path / "core_rout.raw").write_bytes(b"Title: x\nNo. Variables: 3\nBinary:\n")
     with pytest.raises(BenchError):
         main(["measure.py", "core_rout"])
+
+
+def clock_wave(start=0.5e-6, period=100e-9):
+    return np.where((TIME >= start) & (((TIME - start) / period) % 1.0 < 0.5), VDD, 0.0)
+
+
+@pytest.mark.parametrize("run_at, expected", [(2.9005e-6, 18), (3.0005e-6, 19), (4.7005e-6, 36), (2.0005e-6, 9)])
+def test_wake_clocks_from_bias_ok_to_run(run_at, expected):
+    bias_ok = np.where(TIME > 1.149e-6, VDD, 0.0)
+    run = np.where(TIME > run_at, VDD, 0.0)
+    clocks = wake_clocks(TIME, bias_ok, clock_wave(), run, np.full_like(TIME, VDD), 1e-6)
+    assert clocks == expected
+    assert count_errors(clocks) == (0 if expected in (18, 19) else 1)
+
+
+def test_wake_clocks_at_twice_the_clock_is_an_error():
+    bias_ok = np.where(TIME > 1.149e-6, VDD, 0.0)
+    run = np.where(TIME > 2.9005e-6, VDD, 0.0)
+    clocks = wake_clocks(TIME, bias_ok, clock_wave(period=50e-9), run, np.full_like(TIME, VDD), 1e-6)
+    assert clocks == 36
+    assert count_errors(clocks) == 1
+
+
+def test_wake_clocks_skip_a_bias_ok_pulse_before_release_and_fail_without_edges():
+    bias_ok = np.where((TIME > 0.2e-6) & (TIME < 0.4e-6) | (TIME > 1.149e-6), VDD, 0.0)
+    run = np.where(TIME > 2.9005e-6, VDD, 0.0)
+    vdd = np.full_like(TIME, VDD)
+    assert wake_clocks(TIME, bias_ok, clock_wave(), run, vdd, 1e-6) == 18
+    with pytest.raises(BenchError):
+        wake_clocks(TIME, np.zeros_like(TIME), clock_wave(), run, vdd, 1e-6)
+    with pytest.raises(BenchError):
+        wake_clocks(TIME, bias_ok, clock_wave(), np.zeros_like(TIME), vdd, 1e-6)

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from spicerun import BenchError
-from trim import (TARGET_V, closest, computed_code, error_pct, header_at, needs_neighbour, neighbour,
-                  predicted_outputs, settled_means, trim_pins)
+from spicerun import BenchError, header_at, trim_pins
+from trim import (TARGET_V, closest, computed_code, error_pct, needs_neighbour, neighbour, predicted_outputs,
+                  settled_means)
 
 
 def ideal_ratios():
@@ -80,11 +80,14 @@ def test_settled_means_of_a_supply_stepped_run():
     vout = vout + 0.01 * (time > 12e-6)
     vectors = {"time": time, "vdd": np.full_like(time, 1.62), "pd": np.where(time < 1e-6, 1.62, 0.0),
                "vout": vout, "ready": np.where(time > 5e-6, 1.62, 0.0),
-               "xdut.run": np.where(time > 3.5e-6, 1.62, 0.0)}
-    results, falls, end = settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
+               "xdut.run": np.where(time > 3.5005e-6, 1.62, 0.0),
+               "xdut.bias_ok": np.where(time > 1.75e-6, 1.62, 0.0),
+               "clk": np.where((time >= 0.5e-6) & ((time * 1e7) % 1.0 < 0.5), 1.62, 0.0)}
+    results, falls, end, clocks = settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
     assert [m for m, _ in results] == pytest.approx([2.48, 2.49])
     assert falls == 0
     assert end == pytest.approx(5e-6, abs=2e-9)
+    assert clocks == 18
     vectors["ready"] = np.where(time > 10e-6, 1.62, 0.0)
     with pytest.raises(BenchError):
         settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))

@@ -1,0 +1,46 @@
+"""Steady-state benches of the macro (regulate, ripple, iq, wake) on one run at code 8 and 5 uA."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import BENCHES  # noqa: E402
+from spicerun import BenchError, environment, macro_run, read_raw  # noqa: E402
+
+STEADY_BENCHES = ("regulate", "ripple", "iq", "wake")
+CENTRE_CODE = 8
+STOP_US = 13.5
+
+
+def corner_point(header_path):
+    """Supply and temperature of the corner's header."""
+    vdd = temp = None
+    with open(header_path) as handle:
+        for line in handle:
+            fields = line.lower().replace("=", " ").split()
+            if fields[:1] == [".temp"] and len(fields) == 2:
+                temp = float(fields[1])
+            elif fields[:2] == [".param", "vdd"] and len(fields) == 3:
+                vdd = float(fields[2])
+    if vdd is None or temp is None:
+        raise BenchError(f"{header_path} gives no .temp or no .param vdd")
+    return vdd, temp
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in STEADY_BENCHES:
+        raise BenchError(f"usage: steady.py {{{','.join(STEADY_BENCHES)}}}")
+    env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    vdd, temp = corner_point(env["SIGNOFF_HEADER"])
+    raw = macro_run(env, os.getcwd(), CENTRE_CODE, vdd, temp, STOP_US)
+    print(f"{argv[1]}: raw file {raw}", file=sys.stderr)
+    for name, value in BENCHES[argv[1]](read_raw(raw)).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except BenchError as error:
+        print(f"steady: {error}", file=sys.stderr)
+        sys.exit(1)
