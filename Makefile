@@ -61,8 +61,8 @@ TRANSISTOR_CODES ?=
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py $(foreach code,$(TRANSISTOR_CODES),--transistor $(code)) --doc doc/trim_sweep.md --plot doc/trim_sweep.png
 
-# the logic through the kit's stock OpenROAD flow, under build/flow
-flow:
+# the project's gate netlist of the logic through the kit's stock OpenROAD flow, under build/flow
+flow: build/logic/ctrl.v
 	bash flow/run.sh
 
 # datasheet plots of the wake at three corners and the load step at tt
