@@ -51,7 +51,9 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 
 Every figure below comes from the whole `signoff run signoff/boost.toml`
 that `.ci/run` made in a clean clone of commit b6767f9, read from
-`build/signoff/boost/spec/values.csv` and the benches' logs. The blocks are
+`build/signoff/boost/spec/values.csv` and the benches' logs, except the four
+routed logic rows, which come from `signoff sim signoff/boost.toml flow logic`
+on commit 24e9a23 (see Logic implementation). The blocks are
 simulated as schematics, except the drawn core (drivers, doubler and pass
 device), which is simulated as its extracted layout (capacitance only). The
 rows not met or not built are listed with their reasons in `signoff/pending`.
@@ -79,9 +81,10 @@ rows not met or not built are listed with their reasons in `signoff/pending`.
 | logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 |  | ctrl |
 | logic bench failures (RTL, gates and model, Icarus) | 0 | 0 |  |  |  | logic |
 | model wake-up against the transistors (%) | 20 | 7.19 | 8.88 | 5.20 |  | model (model against the transistors) |
-| routed logic, worst setup slack of slow and fast (ns) | 0 | 4.990 | | | | flow (no corner) |
-| routed logic, worst hold slack of slow and fast (ns) | 0 | 0.153 | | | | flow (no corner) |
+| routed logic, worst setup slack of slow and fast (ns) | 0 | 8.361 | | | | flow (no corner) |
+| routed logic, worst hold slack of slow and fast (ns) | 0 | 0.005 | | | | flow (no corner) |
 | routed logic, routing and DRC violations | 0 | 0 | | | | flow (no corner) |
+| routed logic, cells that differ from the simulated netlist | 0 (project) | 0 | | | | flow (no corner) |
 
 The steady-state figures are read over 11.5 to 13.5 us, after the wake has
 ended at every corner, and each bench prints the drift over its window (at
@@ -121,13 +124,26 @@ neighbour, then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
 
 ## Logic implementation
 
-`make flow` takes `rtl/ctrl.sv` through the kit's stock OpenROAD flow for
-sky130hd (`flow/`), and the `flow` bench reads its setup and hold slack at
-the slow and fast corners with a 5% derate and its violations. The flow's
-own LVS step is left out, because its deck cannot read a resistor in the
-cells' CDL as installed. The macro's benches simulate the project's own
-synthesis of the logic, which has no clock tree, while the routed block has
-23 clock buffers (listed in `signoff/pending`).
+`make flow` places and routes the logic with the kit's stock OpenROAD flow
+for sky130hd (`flow/`). The flow starts from the project's own synthesis
+(`build/logic/ctrl.v` from `make logic`), which is also the netlist that the
+macro's benches simulate (`build/spice/ctrl.spice`). It is set to add no port
+buffer, tie cell, clock tree or timing repair, so the routed block contains
+the same 27 logic cells as the simulated netlist, with tap and fill cells
+added. The clock reaches its 12 sinks through the logic's own gates (the
+gate that stops it in power-down and the two clock gates), and a timing miss
+must be fixed in the logic, where the transistor runs see it. The flow's own
+LVS step is left out, because its deck cannot read a resistor in the cells'
+CDL as installed.
+
+The `flow` bench reads the setup and hold slack at the slow and fast corners
+with a 5% derate, the routing and DRC violations, and the number of logic
+cells by which the routed netlist and the simulated netlist differ. The worst
+hold slack, 5 ps at the slow corner, is the removal check of the counter's
+resets, which `reset_sync[1]` releases on the same `wake_clock` edge that
+clocks the counter. The stock flow had padded that path with a hold buffer
+that the simulated netlist did not contain (note "Routed logic apart from
+the simulated netlist").
 
 ## Layout
 
