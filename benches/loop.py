@@ -18,6 +18,9 @@ STOP = 32e-6
 # an output that swings this far about its trend is oscillating by itself, so the loop has no margin
 OSCILLATION_V = 0.1
 
+# the deck stops once VOUT passes this level, 10% over the target
+RUNAWAY_V = 2.75
+
 
 def tone(time, signal, frequency, start, stop):
     """Complex amplitude of one tone over a window of whole periods."""
@@ -144,10 +147,31 @@ def figures(results):
     return values
 
 
+def runaway(vectors):
+    """Figures of a run that the deck stopped when VOUT passed RUNAWAY_V: no margin at either load."""
+    time = vector(vectors, "time")
+    vout = vector(vectors, "vout")
+    if vout[-1] < RUNAWAY_V:
+        raise BenchError(f"the run ended at {time[-1] * 1e6:.3f} us with VOUT at {vout[-1]:.3f} V, short of its windows")
+    vdd = vector(vectors, "vdd")
+    pd = vector(vectors, "pd")
+    run = vector(vectors, "xdut.run")
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
+                         pd_release(time, pd, vdd))
+    values = {f"pm_{load}_deg": 0.0 for load in WINDOWS}
+    values.update(pm_deg=0.0, oscillating=len(WINDOWS), runaway_us=time[-1] * 1e6,
+                  run_falls=run_falls(time, run, pd, vdd), wake_clocks=clocks, count_errors=count_errors(clocks))
+    return values
+
+
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     vectors = read_raw(os.path.join(directory, "loop.raw"))
-    for name, value in {**figures(analyse(vectors)), **settled(vectors)}.items():
+    if vector(vectors, "time")[-1] < STOP * (1 - 1e-6):
+        values = runaway(vectors)
+    else:
+        values = {**figures(analyse(vectors)), **settled(vectors)}
+    for name, value in values.items():
         print(f"{name} = {value:.4g}")
 
 

@@ -18,6 +18,8 @@ vtone13 tone8 FB sin(0 1m 2.6meg)
 
 .control
 set num_threads=1
+* an output past 2.75 V has run away, and the post script reads no margin from it
+stop when v(vout) > 2.75
 tran 2n 32u 0 5n
 write loop.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.bias_ok) v(clk) v(fb) v(fb_ea)
 .endc

@@ -151,3 +151,23 @@ def test_lowest_tone_past_minus_180_degrees_keeps_its_branch():
     assert FREQUENCIES[3] < fc < FREQUENCIES[4]
     # crossover between the fourth and fifth tones, so the margin lies between theirs
     assert 180 - 116.1 <= pm <= 180 - 111.7
+
+
+def test_a_run_stopped_past_the_runaway_level_reads_no_margin_and_a_short_one_fails(tmp_path, monkeypatch, capsys):
+    from loop import RUNAWAY_V, main
+    time = np.linspace(0, 6e-6, 12001)
+    vout = np.where(time < 3e-6, 1.8, 2.5 + 0.3 * (time - 3e-6) / 3e-6)
+    vectors = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(time < 1e-6, 1.8, 0.0), "vout": vout,
+               "ready": np.zeros_like(time), "xdut.run": np.where(time > 3.5e-6, 1.8, 0.0),
+               "xdut.bias_ok": np.where(time > 1.75e-6, 1.8, 0.0), "clk": clock(time)}
+    assert vout[-1] > RUNAWAY_V
+    write_raw(str(tmp_path / "loop.raw"), vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == 0 and float(printed["oscillating"]) == 2
+    assert float(printed["runaway_us"]) == pytest.approx(6.0) and float(printed["count_errors"]) == 0
+    vectors["vout"] = np.minimum(vout, 2.6)
+    write_raw(str(tmp_path / "loop.raw"), vectors)
+    with pytest.raises(BenchError):
+        main()

@@ -34,3 +34,11 @@ The trim instances of samples 1 and 2, each with a confirming run, were stopped 
 The earlier clean-clone run under trtol=50 (commit c66fa58) finished every trim instance within the hour.
 Its one trim miss was at ss_cold, where the code 8 run saw RUN rise between 8 and 10 us instead of at 2.9 us; three reruns of that deck, under trtol=7, 30 and 50, all raised RUN at 2.902 us and gave VOUT 2.5014 V, so the miss has not been reproduced and its cause is not known.
 The sign-off options now carry trtol=50, which the ctrl bench passed at the three corners with trtol=60 as the last setting tried without an edge error.
+
+## trtol=30 for every bench, and the bypass option
+
+Under trtol=50 the counter lost a clock in a mismatch sample at tt as well (notes/logic-miscount-trtol50.md), so every bench runs under trtol=30.
+The regulate deck at tt (13.5 us) was rerun from a copy of the clean-clone run folder of commit b6767f9, one thread each, with three to five other runs on the machine: trtol=50 took 358 CPU-s (12461 time points), trtol=30 took 408 CPU-s (15147), and trtol=30 with `bypass=1` took 383 CPU-s (15113). trtol=50 with `bypass=1` took 303 CPU-s against 358.
+Bypass moved VOUT by up to 1 mV in the wake's tail (7 to 9 us) and by 0.1 mV in the window, and saved only 6% under trtol=30, so it is not used.
+A maximum step of 20 ns instead of 5 ns saved 3% (347 CPU-s, 11030 time points).
+The steady-state benches (regulate, ripple, iq and wake) and the trim bench's centre-code run at 27 C and 1.8 V read the same run at code 8 and 5 uA, so each corner and mismatch sample now simulates it once: the first bench to ask runs it in a folder named by a digest of the deck and the files that it includes (comment lines aside), and the others read its raw file (`benches/spicerun.py`).

@@ -9,3 +9,11 @@ This is the failure of review finding 23, a flop changing state at the wrong edg
 The trim bench, whose runs all lie off the three corners (the search point at 27 C and 1.8 V, and the crossings at -40 and 85 C), now writes trtol=30 into its own decks and keeps its 60-minute limit: in the clean-clone run of commit b6767f9 an instance took 33 to 36 minutes, and 42 to 46 with a confirming run, on 8 cores with nothing else running. The earlier run under trtol=30 that hit the limit shared the machine with three helper runs.
 The ctrl bench alone, run by hand at ss, 27 C and 1.8 V under the same options (its ss_cold header with `.temp 27` and `vdd=1.8`, with signoff's `.spiceinit`), found no edge error (70 edges, 0 errors, RUN never fell), so the logic alone does not show the miss that it shows inside the macro, and the ctrl bench does not prove the options for the macro away from the corners.
 The other benches run at the three corners under trtol=50, where the macro's runs so far have raised RUN on time.
+
+## The same miss at tt, in a mismatch sample
+
+The clean-clone run of commit b6767f9 raised RUN at 4.702 us instead of 2.902 us in the regulate run of mismatch sample 5 at tt, a corner that the ctrl bench had cleared; no row caught it, because RUN did not fall and the window still came after the late wake.
+Its deck rerun with the counter's bits, BIAS_OK, the synchroniser and the wake clock saved (`ngspice -b run.sp` in a copy of the run folder, with signoff's `.spiceinit`, stopped at 5.5 us) showed the counter's step from 7 to 8 at 2.101 us going wrong: bit 0 fell and rose again at the same edge and bit 3 stayed low, so the counter counted 18 more clocks (3811 time points).
+The same deck under trtol=30 (5215 time points) and under trtol=7 (8372) counted 16 clocks and raised RUN at 2.901 us.
+The sign-off options are now trtol=30 for every bench, which the trim bench had run since commit 34c3573 at its search point and crossings without a miss.
+Every macro bench (regulate, ripple, iq, wake, load, loop, trim and stress) now prints `count_errors`, the runs whose RUN rose after another number of clock rises than 18 or 19 from BIAS_OK (two through the reset synchroniser and sixteen counts, one more when BIAS_OK meets an edge), and a project row holds it at 0, so a solver setting that breaks the counter inside any macro run now fails CI.
