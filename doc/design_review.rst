@@ -192,8 +192,14 @@ regulation nodes saved. The plan was fixed where it was at fault.
      - serious
      - Solver settings chosen by the ``ctrl`` bench, which compares the kit
        cells' edge times with the RTL's at the three corners; every macro
-       bench prints ``run_falls``, held at 0 by a project row.
-     - ``ctrl`` (``edge_errors``) at every corner; ``run_falls`` rows
+       bench prints ``run_falls``, held at 0 by a project row. Under trtol=50
+       the counter still lost a clock inside the macro at ss, 27 C and 1.8 V
+       and in a mismatch sample at tt, which the ``ctrl`` bench alone did not
+       show, so every bench runs under trtol=30 and every macro bench prints
+       ``count_errors``, its runs whose RUN did not rise 18 or 19 clock rises
+       after BIAS_OK.
+     - ``ctrl`` (``edge_errors``) at every corner; ``run_falls`` and
+       ``*_count`` rows on every macro run
 
 Review of the revised plan
 --------------------------
