@@ -1,6 +1,7 @@
 """Steady-state benches of the macro (regulate, ripple, iq, wake) on one run at code 8 and 5 uA."""
 
 import os
+import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -34,6 +35,14 @@ def main(argv):
     vdd, temp = corner_point(env["SIGNOFF_HEADER"])
     raw = macro_run(env, os.getcwd(), CENTRE_CODE, vdd, temp, STOP_US)
     print(f"{argv[1]}: raw file {raw}", file=sys.stderr)
+
+    # the deck and the raw file beside the bench's other files, where the datasheet's plots look for them
+    shutil.copyfile(os.path.join(os.path.dirname(raw), "run.sp"), os.path.join(env["SIGNOFF_DIR"], "run.sp"))
+    link = os.path.join(env["SIGNOFF_DIR"], argv[1] + ".raw")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(raw, link)
+
     for name, value in BENCHES[argv[1]](read_raw(raw)).items():
         print(f"{name} = {value:.6g}")
 

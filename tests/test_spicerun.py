@@ -76,3 +76,38 @@ def test_corner_point_reads_the_header_and_fails_without_it(tmp_path):
     header.write_text("* garbled\n.param vref=1.2\n")
     with pytest.raises(BenchError):
         corner_point(str(header))
+
+
+def test_steady_bench_reads_the_shared_run_and_links_it(tmp_path, monkeypatch, capsys):
+    import numpy as np
+
+    import steady
+    from conftest import write_raw
+
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    time = np.arange(0, 13.5e-6 + 1e-9, 2e-9)
+    vdd = np.full_like(time, 1.8)
+    vout = np.where(time < 3.5e-6, 1.8, 2.49)
+    vectors = {"time": time, "vdd": vdd, "pd": np.where(time < 1e-6, 1.8, 0.0), "vout": vout,
+               "ready": np.where(time > 4e-6, 1.8, 0.0), "xdut.run": np.where(time > 3.5e-6, 1.8, 0.0),
+               "xdut.bias_ok": np.where(time > 1.65e-6, 1.8, 0.0),
+               "clk": np.where((time >= 0.5e-6) & (((time - 0.5e-6) / 100e-9) % 1.0 < 0.5), 1.8, 0.0)}
+    write_raw(str(shared / "run.raw"), vectors)
+    (shared / "run.sp").write_text("deck\n")
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    folder = tmp_path / "regulate"
+    folder.mkdir()
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(steady, "macro_run", lambda *args, **options: str(shared / "run.raw"))
+    steady.main(["steady.py", "regulate"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vout_v"]) == pytest.approx(2.49, abs=1e-4)
+    assert float(printed["count_errors"]) == 0
+    assert os.path.realpath(folder / "regulate.raw") == os.path.realpath(shared / "run.raw")
+    assert (folder / "run.sp").read_text() == "deck\n"
+    with pytest.raises(BenchError):
+        steady.main(["steady.py", "load"])

@@ -97,9 +97,14 @@ at light load (406 against 290 kHz at tt in the runs that
 `notes/loop-crossover-extracted-core.md` names).
 
 The macro's rows run under the solver options `method=gear reltol=1e-4
-noopiter trtol=50`, and the trim bench, whose runs lie off the three
-corners, under trtol=30 in its own decks, because under trtol=50 the wake
-counter lost a clock at ss, 27 C and 1.8 V (`notes/logic-miscount-trtol50.md`).
+noopiter trtol=30`, because under trtol=50 the wake counter lost a clock
+inside the macro at ss, 27 C and 1.8 V and in a mismatch sample at tt
+(`notes/logic-miscount-trtol50.md`). Every macro bench counts the clock
+rises from BIAS_OK to RUN in each of its runs and prints `count_errors`,
+the runs in which that count is not 18 or 19, held at 0 by a project row.
+The regulate, ripple, iq and wake benches and the trim bench's centre-code
+run read one shared run at code 8 and 5 uA for each corner and mismatch
+sample (`benches/spicerun.py`).
 That run took 6848 s of wall time on 8 cores and 700 CPU-minutes, against the
 aim of 30 minutes and 200 CPU-minutes (pending, `ci-time`).
 
