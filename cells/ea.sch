@@ -127,12 +127,11 @@ C {devices/lab_pin.sym} 3020 590 0 0 {name=pm39s lab=REFSS}
 C {devices/lab_pin.sym} 3020 560 0 0 {name=pm39b lab=VSS}
 T {clamps open in power down, where the tap holds the plus input at vdd and the clamp would feed refss from stage1} 2440 620 0 0 0.2 0.2 {}
 T {degenerated load} 0 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R5 W=1 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R5 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=p49 lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 0 {name=p50 lab=LOAD_N}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p51 lab=VSS}
-T {about 0.15 V at 1 uA, so the load's gm is a third lower than with 0.1 V} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M8 W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M8 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,12 +139,12 @@ C {devices/lab_pin.sym} 320 770 0 0 {name=p52 lab=LOAD_N}
 C {devices/lab_pin.sym} 280 800 0 0 {name=p53 lab=MIRROR}
 C {devices/lab_pin.sym} 320 830 0 0 {name=p54 lab=MIRROR}
 C {devices/lab_pin.sym} 320 800 0 0 {name=p55 lab=VDD}
-T {lvt for headroom at 1.62 V; twice the area halves the threshold spread, and the wider device gives back the drop of the longer r5} 340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R6 W=1 L=450 model=res_high_po spiceprefix=X mult=1}
+T {lvt for headroom at 1.62 V, area and degeneration for offset} 340 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R6 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=p56 lab=VDD}
 C {devices/lab_pin.sym} 900 830 0 0 {name=p57 lab=LOAD_P}
 C {devices/lab_pin.sym} 880 800 0 0 {name=p58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9 W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,11 +153,11 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=p60 lab=MIRROR}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=p61 lab=STAGE1}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=p62 lab=VDD}
 T {sink current copy} 0 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R7 W=1 L=900 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R7 W=1 L=600 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=p63 lab=VDD}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=p64 lab=COPY}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=p65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M10 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M10 W=12.0 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
