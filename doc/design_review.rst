@@ -457,8 +457,14 @@ Change: the amplifier idles until RUN
      - The same degeneration multiplies the first stage's mismatch at the
        input by ten: about 21 mV offset sigma against 2 mV.
      - moderate
-     - Degenerate only to Itail/Gm1 of 0.5 to 1 V.
-     - ``regulate`` and ``trim`` with mismatch samples
+     - Degenerate only to Itail/Gm1 of 0.5 to 1 V. The loads then weighed
+       twice their threshold at the input (4.7 mV sigma). With Gm1 doubled,
+       Cc and Rz matched to it and 48/2 loads, Itail/Gm1 is about 0.16 V a
+       side and the sigma is 1.94 mV at tt from the kit's matching constants,
+       but 2.98 mV from the five fixed-seed samples.
+     - ``regulate`` and ``trim`` with mismatch samples; ``ea_open`` with five
+       samples and each device's share; listed in ``signoff/pending``
+       (``ea-offset``)
    * - B3
      - While NG descends the pair is in its linear range, so NG falls at
        (Gm1/Cc) times the input difference; pass turn-on comes 2.7 to 4.1 us
