@@ -70,11 +70,11 @@ C {devices/lab_pin.sym} 620 370 0 0 {name=p26 lab=MIRROR}
 C {devices/lab_pin.sym} 580 400 0 0 {name=p27 lab=REFSS}
 C {devices/lab_pin.sym} 620 430 0 0 {name=p28 lab=SOURCE_N}
 C {devices/lab_pin.sym} 620 400 0 0 {name=p29 lab=VSS}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 400 0 0 {name=R4 W=0.69 L=73 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 400 0 0 {name=R4 W=0.69 L=190 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 370 0 0 {name=p30 lab=SOURCE_P}
 C {devices/lab_pin.sym} 900 430 0 0 {name=p31 lab=SOURCE_N}
 C {devices/lab_pin.sym} 880 400 0 0 {name=p32 lab=VSS}
-T {about 0.23 Mohm, gm1 near 6 uS, so gm1 x rz tracks the resistor corner and the loads and tails reach the input at a third of their old weight} 940 430 0 0 0.2 0.2 {}
+T {about 0.6 Mohm, gm1 near 2.7 uS, so gm1 x rz tracks the resistor corner} 940 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 400 0 0 {name=M6 W=20 L=0.35 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -127,12 +127,11 @@ C {devices/lab_pin.sym} 3020 590 0 0 {name=pm39s lab=REFSS}
 C {devices/lab_pin.sym} 3020 560 0 0 {name=pm39b lab=VSS}
 T {clamps open in power down, where the tap holds the plus input at vdd and the clamp would feed refss from stage1} 2440 620 0 0 0.2 0.2 {}
 T {degenerated load} 0 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R5 W=1 L=450 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R5 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=p49 lab=VDD}
 C {devices/lab_pin.sym} 0 830 0 0 {name=p50 lab=LOAD_N}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p51 lab=VSS}
-T {about 0.15 V at 1 uA, so the load's gm is a fifth lower than with 0.1 V} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M8 W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 800 0 0 {name=M8 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,12 +139,12 @@ C {devices/lab_pin.sym} 320 770 0 0 {name=p52 lab=LOAD_N}
 C {devices/lab_pin.sym} 280 800 0 0 {name=p53 lab=MIRROR}
 C {devices/lab_pin.sym} 320 830 0 0 {name=p54 lab=MIRROR}
 C {devices/lab_pin.sym} 320 800 0 0 {name=p55 lab=VDD}
-T {lvt for headroom at 1.62 V; twice the area halves the threshold spread, and the wider device gives back the drop of the longer r5} 340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R6 W=1 L=450 model=res_high_po spiceprefix=X mult=1}
+T {lvt for headroom at 1.62 V, area and degeneration for offset} 340 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 800 0 0 {name=R6 W=1 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 770 0 0 {name=p56 lab=VDD}
 C {devices/lab_pin.sym} 900 830 0 0 {name=p57 lab=LOAD_P}
 C {devices/lab_pin.sym} 880 800 0 0 {name=p58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9 W=48 L=2 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M9 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -154,11 +153,11 @@ C {devices/lab_pin.sym} 1180 800 0 0 {name=p60 lab=MIRROR}
 C {devices/lab_pin.sym} 1220 830 0 0 {name=p61 lab=STAGE1}
 C {devices/lab_pin.sym} 1220 800 0 0 {name=p62 lab=VDD}
 T {sink current copy} 0 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R7 W=1 L=900 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R7 W=1 L=600 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=p63 lab=VDD}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=p64 lab=COPY}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=p65 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M10 W=24 L=2 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1200 0 0 {name=M10 W=12.0 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -206,19 +205,19 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=p86 lab=STAGE1}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=p87 lab=OUT}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=p88 lab=VDD}
 T {sized so that stage1 sits near the mirror voltage at balance at all three corners (offset within 1.5 mV)} 40 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C1 model=cap_mim_m3_1 W=29.7 L=29.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1600 0 0 {name=C1 model=cap_mim_m3_1 W=21 L=21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1570 0 0 {name=p89 lab=STAGE1}
 C {devices/lab_pin.sym} 600 1630 0 0 {name=p90 lab=COMP}
-T {cc, about 1.8 pF, twice the old value with gm1; larger slows out below 1 V/us at ff_hot} 640 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 1600 0 0 {name=R8 W=0.69 L=280 model=res_xhigh_po spiceprefix=X mult=1}
+T {cc, about 0.9 pF, so the 2 uA of the tails slew stage1 at 2 V/us} 640 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 1600 0 0 {name=R8 W=0.69 L=560 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1570 0 0 {name=p91 lab=COMP}
 C {devices/lab_pin.sym} 1200 1630 0 0 {name=p92 lab=OUT}
 C {devices/lab_pin.sym} 1180 1600 0 0 {name=p93 lab=VSS}
-T {rz, about 0.9 Mohm, zero near 100 kHz with c1, mid-band gain gm1 x rz near 5} 1240 1630 0 0 0.2 0.2 {}
+T {rz, about 1.8 Mohm, zero near 100 kHz with c1, mid-band gain gm1 x rz near 4.8} 1240 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1600 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 1570 0 0 {name=p94 lab=COMP}
 C {devices/lab_pin.sym} 1800 1630 0 0 {name=p95 lab=OUT}
-T {about 20 fF across rz, rolls off the local loop through rz above 8 MHz; larger costs phase near 1 MHz} 1840 1630 0 0 0.2 0.2 {}
+T {about 20 fF across rz, rolls off the local loop through rz above 4 MHz} 1840 1630 0 0 0.2 0.2 {}
 T {power down} 0 1880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M14P W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

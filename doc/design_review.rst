@@ -463,11 +463,11 @@ Change: the amplifier idles until RUN
      - The same degeneration multiplies the first stage's mismatch at the
        input by ten: about 21 mV offset sigma against 2 mV.
      - moderate
-     - Degenerate only to Itail/Gm1 of 0.5 to 1 V. The loads then weighed
-       twice their threshold at the input (4.7 mV sigma). With Gm1 doubled,
-       Cc and Rz matched to it and 48/2 loads, Itail/Gm1 is about 0.16 V a
-       side and the sigma is 1.94 mV at tt from the kit's matching constants,
-       but 2.98 mV from the five fixed-seed samples.
+     - Degenerate only to Itail/Gm1 of 0.5 to 1 V. The loads then weigh
+       twice their threshold at the input (4.7 mV sigma). A third attempt
+       with Gm1 doubled, Cc and Rz matched to it and 48/2 loads gave 1.94 mV
+       at tt from the kit's matching constants, but 2.98 mV from the five
+       fixed-seed samples, and is not adopted (slew at ff_hot, phase margin).
      - ``regulate`` and ``trim`` with mismatch samples; ``ea_open`` with five
        samples and each device's share; listed in ``signoff/pending``
        (``ea-offset``)

@@ -295,10 +295,9 @@ from the transistors' by 7.19% at tt, 8.88% at ss_cold and 5.20% at ff_hot (limi
 These items stand open in this revision, besides the overvoltage row. Each
 has its row and reason in `signoff/pending`.
 
-- The amplifier's offset sigma is 1.94 mV at tt from the kit's matching
-  constants, against its 2 mV budget, but the ea_open bench's five samples
-  read 2.98 mV, because one of them draws the input pair at 3.3 sigma. The
-  trim takes it up.
+- The amplifier's offset sigma is 4.68 mV at tt from the kit's matching
+  constants and 3.98 mV from the ea_open bench's five samples, against its
+  2 mV budget, most of it from the load pair. The trim takes it up.
 - The bias current overshoots by about 64% at start-up at tt, and the bias
   cell draws 2.4 uA at ff_hot against its 2 uA budget. BIAS_OK rises before
   the amplifier and the comparator receive their currents.

@@ -1,8 +1,8 @@
 # EA offset: the samples' mean and a third attempt
 
 The ea's offset was dominated by the load pair, whose threshold mismatch reached the input about twice over, and the five fixed-seed samples drew the load pair's mismatch mostly one way, which gave their mean.
-The amplifier now has twice the first-stage transconductance, with Cc doubled and Rz halved to keep the loop's shape, and loads of twice the area over more degeneration.
-Its offset sigma from the kit's matching constants is 1.94 mV at tt (4.68 mV before), while the five samples read 2.98 mV because one sample draws the input pair at more than three sigma.
+A third attempt, with twice the first-stage transconductance, Cc doubled and Rz halved to keep the loop's shape, and loads of twice the area over more degeneration, gave an offset sigma of 1.94 mV at tt from the kit's matching constants (4.68 mV for the amplifier in the product), while its five samples read 2.98 mV because one sample draws the input pair at more than three sigma.
+The attempt is not adopted in this revision (commit e14281d, reverted at its merge): it leaves 1% of slew margin at ff_hot, costs about 4 degrees of phase margin at tt, and the loop at ss_cold and the wake at ss_cold were not run on it.
 
 ## What a sample varies
 
@@ -76,6 +76,7 @@ Cc cannot grow further because of the slew at ff_hot, and only 0.3 uA of the ea'
 The nominal offsets stay within 1.5 mV at the three corners.
 
 The loop at ss_cold ran out of the tool's 30-minute time-out on the shared machine (9 CPU minutes), and the wake at ss_cold has not been run on this ea, so the hold loop and the wake are not yet shown with it.
+For these reasons the product keeps the amplifier of 5b7ca4e, whose offset sigma is 4.68 mV from the kit's constants and 3.98 mV from the five samples at tt, and the trim takes it up.
 
 ## Commands
 
