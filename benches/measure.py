@@ -152,13 +152,32 @@ def iq(vectors):
     return figures
 
 
+def reference_at_run(time, vdd, run, release, top, fb, refss):
+    """RUN's first rise after PD release, and the divider's settled tap level less REFSS at that rise.
+
+    The tap's settled level is the divider's ratio, FB over TOP in the steady-state window where
+    nothing draws current from FB, times TOP at RUN."""
+    rises = crossings(time, run - 0.5 * vdd, 0.0, rising=True)
+    rises = rises[rises > release]
+    if rises.size == 0:
+        raise BenchError("RUN never rises after PD release")
+    ratio = mean(time, fb, *WINDOW) / mean(time, top, *WINDOW)
+    at = float(rises[0])
+    return at, ratio * float(np.interp(at, time, top)) - float(np.interp(at, time, refss))
+
+
 def wake_figures(vectors):
     time, vout, level, release, figures = steady(vectors)
     after = time >= release
+    run_at, refss_short = reference_at_run(time, vector(vectors, "vdd"), vector(vectors, "xdut.run"), release,
+                                           vector(vectors, "xdut.top"), vector(vectors, "xdut.fb"),
+                                           vector(vectors, "xdut.refss"))
     figures.update(wake_us=figures["wake_end_us"] - release * 1e6,
                    vout_peak_v=float(vout[after].max()),
                    vreg_min_v=float(vector(vectors, "xdut.vreg")[after].min()),
-                   vout_v=level)
+                   vout_v=level,
+                   run_us=1e6 * (run_at - release),
+                   refss_short_mv=1e3 * refss_short)
     return figures
 
 

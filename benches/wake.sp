@@ -6,11 +6,11 @@ withy-boost wake: from the PD state with the supply up (VOUT = VDD), code 8, 5 u
 .include benches/macro.spice
 .include benches/trim_pins.spice
 xdut VDD VSS VOUT CLK VREF PD TRIM0 TRIM1 TRIM2 TRIM3 READY boost
-.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.vreg)
+.save v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.vreg) v(xdut.top) v(xdut.fb) v(xdut.refss)
 
 .control
 set num_threads=1
 tran 2n 13.5u 0 5n
-write wake.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.vreg)
+write wake.raw v(vdd) v(pd) v(vout) v(ready) v(xdut.run) v(xdut.vreg) v(xdut.top) v(xdut.fb) v(xdut.refss)
 .endc
 .end

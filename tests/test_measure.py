@@ -3,12 +3,13 @@ import pytest
 
 from conftest import write_raw
 from measure import (LOAD_STEP, WINDOW, core_rout, crossings, ipd, iq, load, main, mean, peak_to_peak,
-                     regulate, ripple, run_falls, wake, wake_figures, window)
+                     reference_at_run, regulate, ripple, run_falls, wake, wake_figures, window)
 from spicerun import BenchError, read_raw
 
 STEP = 1e-9
 TIME = np.arange(0, 16e-6 + STEP / 2, STEP)
 VDD = 1.8
+RATIO = 0.48
 
 
 def macro_vectors(vout, ready_at=4e-6, run_edges=((3.5e-6, None),), pd_release=1e-6):
@@ -19,9 +20,11 @@ def macro_vectors(vout, ready_at=4e-6, run_edges=((3.5e-6, None),), pd_release=1
     for rise, fall in run_edges:
         run[(TIME >= rise) & ((TIME < fall) if fall else True)] = VDD
     ready = np.where(TIME >= ready_at, VDD, 0.0)
+    top = vout - 0.01
     return {"time": TIME, "vdd": vdd, "pd": pd, "xdut.run": run, "ready": ready, "vout": vout,
             "xdut.vreg": 0.5 * vout, "i(vsupply)": np.full_like(TIME, -30e-6),
-            "i(vreference)": np.full_like(TIME, -0.5e-6)}
+            "i(vreference)": np.full_like(TIME, -0.5e-6), "xdut.top": top, "xdut.fb": RATIO * top,
+            "xdut.refss": RATIO * top}
 
 
 def settling(final=2.5, tau=0.5e-6, start=3.5e-6, peak=0.0):
@@ -90,6 +93,38 @@ def test_wake_figures_time_from_pd_release_and_catch_the_peak():
     assert 2.0 < figures["wake_us"] < 6.0
     assert figures["vreg_min_v"] == pytest.approx(0.5 * vout[TIME >= 1e-6].min())
     assert figures["run_falls"] == 0
+
+
+def test_reference_at_run_reads_the_tap_level_less_refss_both_ways():
+    vectors = macro_vectors(settling(), run_edges=((3.5e-6, None),))
+    # REFSS 20 mV under the tap's level until just after RUN and 20 mV over it later
+    vectors["xdut.refss"] = vectors["xdut.fb"] - 0.02 * np.where(TIME < 3.6e-6, 1.0, -1.0)
+    figures = wake_figures(vectors)
+    assert figures["run_us"] == pytest.approx(2.5, abs=2e-3)
+    assert figures["refss_short_mv"] == pytest.approx(20.0, abs=0.5)
+    vectors["xdut.refss"] = vectors["xdut.fb"] + 0.02 * np.where(TIME < 3.6e-6, 1.0, -1.0)
+    assert wake_figures(vectors)["refss_short_mv"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_reference_at_run_scales_the_tap_with_top():
+    # FB settled at half of TOP, REFSS at 0.7 V while TOP is 1.6 V at RUN: 100 mV short
+    top = np.where(TIME < 3e-6, 1.6, 2.5)
+    fb = 0.5 * top
+    refss = np.where(TIME < 3e-6, 0.7, 1.25)
+    run = np.where(TIME >= 2.9e-6, VDD, 0.0)
+    at, short = reference_at_run(TIME, np.full_like(TIME, VDD), run, 1e-6, top, fb, refss)
+    assert at == pytest.approx(2.9e-6, abs=2 * STEP)
+    assert short == pytest.approx(0.1, abs=1e-6)
+
+
+def test_reference_at_run_without_run_or_nodes_fails():
+    vectors = macro_vectors(settling())
+    with pytest.raises(BenchError):
+        reference_at_run(TIME, vectors["vdd"], np.zeros_like(TIME), 1e-6, vectors["xdut.top"],
+                         vectors["xdut.fb"], vectors["xdut.refss"])
+    del vectors["xdut.refss"]
+    with pytest.raises(BenchError):
+        wake_figures(vectors)
 
 
 def test_regulate_reads_the_window_and_its_error_both_ways():
