@@ -19,6 +19,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=p1 lab=VDD}
 C {devices/lab_pin.sym} -20 0 0 0 {name=p2 lab=RUN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=p3 lab=RUN_B}
 C {devices/lab_pin.sym} 20 0 0 0 {name=p4 lab=VDD}
+T {minimum size, as it drives only the gates of m2, m3 and m4} 40 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M1N W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -36,16 +37,16 @@ C {devices/lab_pin.sym} 20 370 0 0 {name=p9 lab=VREF}
 C {devices/lab_pin.sym} -20 400 0 0 {name=p10 lab=RUN_B}
 C {devices/lab_pin.sym} 20 430 0 0 {name=p11 lab=RC_TOP}
 C {devices/lab_pin.sym} 20 400 0 0 {name=p12 lab=VDD}
-T {opens the resistor at its vref end while run is low, so no current is drawn from vref} 40 430 0 0 0.2 0.2 {}
+T {opens the resistor at its vref end while run is low, so no current is drawn from vref; minimum size, its on resistance is under 1% of r1} 40 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 600 400 0 0 {name=R1 W=0.69 L=600 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 370 0 0 {name=p13 lab=RC_TOP}
 C {devices/lab_pin.sym} 600 430 0 0 {name=p14 lab=REFSS}
 C {devices/lab_pin.sym} 580 400 0 0 {name=p15 lab=VSS}
-T {about 2 Mohm, tau near 1.1 us with c1 at tt, so the loop tracks the ramp without a slow overshoot} 640 430 0 0 0.2 0.2 {}
+T {about 2 mohm, tau near 1.2 us with c1 and the ea's input at tt; tau 0.55 to 0.76 us overshot to 2.59 to 2.66 v at ss_cold, as the loop's tracking error outlasts a faster ramp} 640 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=p16 lab=REFSS}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=p17 lab=VSS}
-T {about 0.52 pF, so refss settles on fb through its 0.67 Mohm within 5 mV in 2 us} 1240 430 0 0 0.2 0.2 {}
+T {about 0.52 pf; it leaves fb and refss 57 mv short of the tap at run at ss_cold, but a 53 ff c1 at the same tau let the ramp end early and drifted the wake window 1.5 mv at ss_cold} 1240 430 0 0 0.2 0.2 {}
 T {follower switch} 0 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -55,7 +56,7 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=p18 lab=FB}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p19 lab=RUN_B}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p20 lab=REFSS}
 C {devices/lab_pin.sym} 20 800 0 0 {name=p21 lab=VSS}
-T {refss follows fb until run, so the loop starts at the output's own level} 40 830 0 0 0.2 0.2 {}
+T {refss follows fb until run, so the loop starts at the output's own level; 1 um nmos and 2 um pmos keep refss within 1 mv of fb at ss_cold, where both halves are weak near 0.75 v} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 800 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
