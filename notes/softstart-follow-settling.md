@@ -36,7 +36,7 @@ C1 at 5 x 5 um (53 fF at tt) and R1 at 0.35 um width, whose length sets the time
 | 5 x 5, 0.35/550 | 0.55, 0.71, 0.42 us | -14.3 mV | 2.6557 V | 5.85 us | 1.54 mV |
 | 5 x 5, 0.35/730 | 0.76, 0.98, 0.58 us | -13.6 mV | 2.5928 V | 5.75 us | 1.55 mV |
 | 5 x 5, 0.35/1050 | 1.17, 1.51, 0.88 us | -12.1 mV | 2.5299 V | 4.00 us | 1.50 mV |
-| 5 x 5, 0.35/1200 | about 1.34 us at tt, scaled from 0.35/1050 (not run) | -11.4 mV | 2.5134 V | 4.40 us | 1.27 mV |
+| 5 x 5, 0.35/1200 | 1.38, 1.78, 1.04 us | -11.4 mV | 2.5134 V | 4.40 us | 1.27 mV |
 
 With the small C1, REFSS followed the tap to within 19 mV up to 0.1 us before RUN. The pass-alone loop then swings VREG from 0.56 to 1.62 V (note "Pass-alone loop rings at ss_cold"), and REFSS, which the small C1 no longer holds, rose with that swing to end 8 mV above FB and 11 to 14 mV above the tap at RUN.
 Every small-C1 variant missed a wake row at ss_cold, for the reasons in the notes "Soft start at the plan's time constant overshoots at ss_cold" and "REFSS from the output's level moves the wake's tail into the window at ss_cold". The cell keeps C1 at 16 x 16 and R1 at 0.69/600.
