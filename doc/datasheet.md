@@ -301,11 +301,12 @@ has its row and reason in `signoff/pending`.
   cell draws 2.4 uA at ff_hot against its 2 uA budget. BIAS_OK rises before
   the amplifier and the comparator receive their currents.
 - The pass-alone loop of the hold state has not settled by RUN at tt and
-  ss_cold. At ss_cold REFSS and FB are 57 mV short of the divider's tap level
-  at RUN, and the soft start's time constant is about 1.2 us at tt against
-  the plan's 0.55 us, because a faster ramp or a smaller soft-start
-  capacitor let VOUT overshoot or drift at ss_cold while the loop's tracking
-  error decays. The wake still meets its rows at every corner.
+  ss_cold. REFSS and FB are 46, 57 and 28 mV short of the divider's tap
+  level at RUN at tt, ss_cold and ff_hot, and the soft start's time constant
+  is about 1.2 us at tt against the plan's 0.55 us, because a faster ramp or
+  a smaller soft-start capacitor let VOUT overshoot or drift at ss_cold while
+  the loop's tracking error decays. The wake still meets its rows at every
+  corner.
 - On a supply ramp-down in power-down, VOUT stays 0.75 V above VDD at the
   end of the ramp at tt, because the tie to VDD loses its gate drive below
   about 0.8 V.

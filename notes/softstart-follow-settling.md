@@ -8,7 +8,7 @@ Commands: `signoff sim signoff/boost.toml wake --corner ss_cold --samples 0` (4.
 
 ## Where the tail comes from
 
-The wake deck was run again at ss_cold (commit a453c96, schematic blocks with the extracted core) with FB, REFSS, TOP, RUN, HOLD, NG, VREG, the soft start's RC_TOP and RUN_B, the string nodes T7 to T9, the code 8 path of the tap tree (S1_4, S2_2, S3_1) and the ea's INP, SOURCE_N, SOURCE_P and CLAMP_N saved. Its figures are those of the sign-off run (4.96 us, 2.505 V, 0.86 mV drift), and the wake bench, which now prints REFSS's shortfall at RUN, read 57.1 mV.
+The wake deck was run again at ss_cold (commit a453c96, schematic blocks with the extracted core) with FB, REFSS, TOP, RUN, HOLD, NG, VREG, the soft start's RC_TOP and RUN_B, the string nodes T7 to T9, the code 8 path of the tap tree (S1_4, S2_2, S3_1) and the ea's INP, SOURCE_N, SOURCE_P and CLAMP_N saved. Its figures are those of the sign-off run (4.96 us, 2.505 V, 0.86 mV drift), and the wake bench, which now prints REFSS's shortfall at RUN, read 57.1 mV. The same bench read 45.8 mV at tt and 28.4 mV at ff_hot (RUN 1.90 us after PD release), with the other figures equal to those of the clean-clone .ci/run of commit b6767f9, so the tail is not confined to ss_cold.
 At 2.99 us, 10 ns before RUN, the selected string node T8 was at 0.6974 V, FB at 0.6948 V and REFSS at 0.6940 V, while the tap's settled level (FB over TOP in the steady window, 0.4800, times TOP) was 0.753 V. The tap tree therefore dropped only 2.6 mV and the follow switch 0.8 mV, and the string itself was 55 mV short.
 
 Block runs at ss_cold then split the load. The divider, bias, pgcomp, ea, pass and soft start were driven by that run's TOP, VREG, PD, HOLD and RUN through 100 ohm to 10 kohm, and REFSS was read 2.0 us after PD release against 0.4800 of TOP.
@@ -71,4 +71,4 @@ The mean of VOUT over each 0.5 us from 3 us to the end of the wake runs (PD rele
 
 From about 11 us every small-C1 variant at ss_cold follows the same tail, which the loop sets. The present cell's mean is within 1 mV of its last window from 12.0 us at ss_cold, and each small-C1 variant's only from 12.5 us. At tt the present cell is within 1 mV of its last window from 10 us. A faster soft start therefore does not let the steady-state windows start earlier at ss_cold.
 
-Commands: `signoff sim signoff/boost.toml wake --corner ss_cold --samples 0 --out DIR` for each row, on commit a453c96 with the sizes edited in the schematic; the block runs, the AC run and the step runs were ngspice decks at ss_cold built from the same cells, on one thread.
+Commands: `signoff sim signoff/boost.toml wake --corner ss_cold --samples 0 --out DIR` for each row, on commit a453c96 with the sizes edited in the schematic, and the same command at tt and ff_hot on the unchanged cell; the block runs, the AC run and the step runs were ngspice decks at ss_cold built from the same cells, on one thread.
