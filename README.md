@@ -50,37 +50,35 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/boost.toml`
-that `.ci/run` made in a clean clone of commit b6767f9, read from
-`build/signoff/boost/spec/values.csv` and the benches' logs, except the four
-routed logic rows, which come from `signoff sim signoff/boost.toml flow logic`
-on commit 24e9a23 (see Logic implementation). The blocks are
+that `.ci/run` made in a clean clone of commit faea872, read from
+`build/signoff/boost/spec/values.csv` and the benches' logs. The blocks are
 simulated as schematics, except the drawn core (drivers, doubler and pass
 device), which is simulated as its extracted layout (capacitance only). The
 rows not met or not built are listed with their reasons in `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ff_hot | 5 samples at tt | bench |
 |---|---|---|---|---|---|---|
-| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.029 | 0.095 | 0.040 | 0.419 to 1.150 | regulate |
+| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.028 | 0.095 | 0.039 | 0.435 to 1.151 | regulate |
 | trimmed error across supply and temperature (%) | 2 | 0.079 | 0.187 | 0.062 | 0.088 to 0.185 | trim |
-| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.73 | 2.93 | 1.46 |  | ripple |
+| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.76 | 2.91 | 1.54 |  | ripple |
 | wake-up, PD release to VOUT within 2% with READY high (us) | 10 | 4.21 | 4.96 | 3.55 |  | wake |
 | VOUT peak at wake (V) | 2.55 (project) | 2.502 | 2.505 | 2.502 |  | wake |
-| load step 1 to 5 uA, undershoot (mV) | 80 | 23.3 | 21.5 | 24.4 |  | load |
-| load step, overshoot on recovery (mV) | 20 | 0.38 | 0.46 | 0.22 |  | load |
+| load step 1 to 5 uA, undershoot (mV) | 80 | 23.4 | 21.5 | 24.4 |  | load |
+| load step, overshoot on recovery (mV) | 20 | 0.39 | 0.46 | 0.23 |  | load |
 | load step, settling to 10 mV (us) | 5 | 1.45 | 0.96 | 1.40 |  | load |
 | input current with the 5 uA load (uA) | 70 | 25.5 |  |  |  | iq |
 | power-down current, VDD and VREF (nA) | 200 | 40.3 |  |  |  | ipd |
 | largest voltage on a 1.8 V device (V) | 1.98 | 2.27 | 2.02 | 2.36 |  | stress (missed, pending) |
 | largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.30 | 0.07 |  | stress |
-| READY rising threshold (% of 2.50 V) | 95 to 97 | 96.00 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
+| READY rising threshold (% of 2.50 V) | 95 to 97 | 95.99 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
 | READY falling threshold (% of 2.50 V) | 91 to 93 | 91.97 | 91.98 | 91.96 | 91.72 to 92.38 | pg |
-| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.7 | 65.7 | 64.5 |  | loop |
-| loop crossover at 1 uA (kHz) | 300 (plan) | 407 | 437 | 418 | | loop |
-| loop crossover at 5 uA (kHz) | 1000 (plan) | 646 | 683 | 636 | | loop |
+| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.5 | 65.7 | 63.5 |  | loop |
+| loop crossover at 1 uA (kHz) | 300 (plan) | 407 | 436 | 418 | | loop |
+| loop crossover at 5 uA (kHz) | 1000 (plan) | 649 | 684 | 635 | | loop |
 | bias start-up (us) | 2 | 0.45 | 1.23 | 0.39 |  | startup |
 | logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 |  | ctrl |
 | logic bench failures (RTL, gates and model, Icarus) | 0 | 0 |  |  |  | logic |
-| model wake-up against the transistors (%) | 20 | 7.19 | 8.88 | 5.20 |  | model (model against the transistors) |
+| model wake-up against the transistors (%) | 20 | 7.17 | 8.86 | 5.17 |  | model (model against the transistors) |
 | routed logic, worst setup slack of slow and fast (ns) | 0 | 8.361 | | | | flow (no corner) |
 | routed logic, worst hold slack of slow and fast (ns) | 0 | 0.005 | | | | flow (no corner) |
 | routed logic, routing and DRC violations | 0 | 0 | | | | flow (no corner) |
@@ -88,7 +86,7 @@ rows not met or not built are listed with their reasons in `signoff/pending`.
 
 The steady-state figures are read over 11.5 to 13.5 us, after the wake has
 ended at every corner, and each bench prints the drift over its window (at
-most 0.86 mV, ripple at ss_cold). The loop bench reads its tones over 16 to 21 us at 1 uA and
+most 0.87 mV, the shared run of regulate, ripple and wake at ss_cold). The loop bench reads its tones over 16 to 21 us at 1 uA and
 27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With the
 extracted core the loop's crossover at 1 uA is higher than with the core's
 schematic, because the wiring of the plates and drivers adds about 2.4 uA of
@@ -105,7 +103,7 @@ the runs in which that count is not 18 or 19, held at 0 by a project row.
 The regulate, ripple, iq and wake benches and the trim bench's centre-code
 run read one shared run at code 8 and 5 uA for each corner and mismatch
 sample (`benches/spicerun.py`).
-That run took 6848 s of wall time on 8 cores and 700 CPU-minutes, against the
+That run took 5022 s of wall time on 8 cores and 517 CPU-minutes, against the
 aim of 30 minutes and 200 CPU-minutes (pending, `ci-time`).
 
 The datasheet, `doc/datasheet.md`, gives the pins, the operation, the
