@@ -203,23 +203,28 @@ The sweep of all 16 codes against temperature runs on the real-number model.
 
 ## Logic implementation
 
-The figures in this section come from `signoff sim signoff/boost.toml flow -j 2`
-at commit 6f2e966, whose logic and flow are this revision's. The sign-off run
-above gave the same worst slacks, 4.990 ns of setup and 0.153 ns of hold, with 0 violations.
+The figures in this section come from the flow bench of the clean-clone
+`.ci/run` of commit 87e3e43 (`build/flow`).
 
-The controller (rtl/ctrl.sv) is placed and routed by the PDK's stock OpenROAD
-flow for sky130hd, run by `make flow`. CLK is constrained at 100 ns (10 MHz)
-with 0.2 ns of setup and 0.05 ns of hold uncertainty. Every cell and net
-delay is derated by 5%, early and late. The routed block is timed at two
-corners: slow (sky130_fd_sc_hd__ss_n40C_1v60) and fast
-(sky130_fd_sc_hd__ff_n40C_1v95). PD, BIAS_OK and PG are asynchronous inputs
-with a 10 ns bound and no hold check. RUN, HOLD and READY have a 20 ns bound.
+The controller is placed and routed by the PDK's stock OpenROAD flow for
+sky130hd, run by `make flow`. The flow starts from the project's own gate
+netlist (`build/logic/ctrl.v`), which is the netlist that the macro's benches
+simulate, and adds no port buffer, tie cell, clock tree or timing repair, so
+the routed block holds the same 27 logic cells (flow bench, `extra_cells` 0).
+CLK is constrained at 100 ns (10 MHz) with 0.2 ns of setup and 0.05 ns of
+hold uncertainty. Every cell and net delay is derated by 5%, early and late.
+The routed block is timed at two corners: slow
+(sky130_fd_sc_hd__ss_n40C_1v60) and fast (sky130_fd_sc_hd__ff_n40C_1v95).
+PD, BIAS_OK and PG are asynchronous inputs with a 10 ns bound and no hold
+check. RUN, HOLD and READY have a 20 ns bound.
 
 | figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 4.990 | 8.383 |
-| hold slack (ns) | 0.638 | 0.153 |
+| setup slack (ns) | 8.361 | 9.529 |
+| hold slack (ns) | 0.005 | 0.032 |
 
+The worst hold slack is the removal check of the counter's resets, which the
+reset synchroniser releases on the same clock edge that clocks the counter.
 The routed block has 0 violations (routing DRC, antenna, slew, capacitance,
 fanout, KLayout DRC).
 
@@ -227,11 +232,9 @@ fanout, KLayout DRC).
 |---|---|---|
 | flip-flops | 10 | 250.2 |
 | clock gates | 2 | 35.0 |
-| combinational cells | 15 | 115.1 |
-| clock buffers | 23 | 312.8 |
-| port and hold buffers | 9 | 90.1 |
+| combinational cells | 15 | 88.8 |
 | tap cells | 30 | 37.5 |
-| total | 89 | 840.8 |
+| total | 57 | 411.7 |
 
 The block is placed in a 60 x 60 um die. The flow's LVS step is not run,
 because its deck cannot read a resistor in the cells' CDL as installed.
