@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import count_errors, covers, pd_release, run_falls, vector, wake, wake_clocks, window  # noqa: E402
+from measure import covers, pd_release, run_checks, vector, wake, window  # noqa: E402
 from spicerun import BenchError, read_raw  # noqa: E402
 
 BASE_HZ = 200e3
@@ -116,11 +116,7 @@ def settled(vectors):
     drifts = []
     for start, stop in WINDOWS.values():
         drifts.append(abs(window(time, without_tones(time, vout, frequencies, start, stop), start, stop)[1]))
-    run = vector(vectors, "xdut.run")
-    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
-                         pd_release(time, pd, vdd))
-    values = {"run_falls": run_falls(time, run, pd, vdd), "wake_clocks": clocks, "count_errors": count_errors(clocks),
-              "drift_mv": 1e3 * max(drifts)}
+    values = {**run_checks(vectors, time, vdd, pd, pd_release(time, pd, vdd)), "drift_mv": 1e3 * max(drifts)}
     start, _ = WINDOWS["1ua"]
     before = time <= start
     level = window(time, vout, start, start + 2e-6)[0]
@@ -155,12 +151,9 @@ def runaway(vectors):
         raise BenchError(f"the run ended at {time[-1] * 1e6:.3f} us with VOUT at {vout[-1]:.3f} V, short of its windows")
     vdd = vector(vectors, "vdd")
     pd = vector(vectors, "pd")
-    run = vector(vectors, "xdut.run")
-    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
-                         pd_release(time, pd, vdd))
     values = {f"pm_{load}_deg": 0.0 for load in WINDOWS}
-    values.update(pm_deg=0.0, oscillating=len(WINDOWS), runaway_us=time[-1] * 1e6,
-                  run_falls=run_falls(time, run, pd, vdd), wake_clocks=clocks, count_errors=count_errors(clocks))
+    values.update(pm_deg=0.0, oscillating=len(WINDOWS), runaway_us=time[-1] * 1e6)
+    values.update(run_checks(vectors, time, vdd, pd, pd_release(time, pd, vdd)))
     return values
 
 

@@ -113,6 +113,13 @@ def count_errors(clocks):
     return 0 if clocks in WAKE_CLOCKS else 1
 
 
+def run_checks(vectors, time, vdd, pd, release):
+    """RUN falls while PD is low, and the wake counter's clocks from BIAS_OK to RUN with their error count."""
+    run = vector(vectors, "xdut.run")
+    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd, release)
+    return {"run_falls": run_falls(time, run, pd, vdd), "wake_clocks": clocks, "count_errors": count_errors(clocks)}
+
+
 def last_time(time, condition, after):
     """Last time after `after` at which condition holds, or `after` if it never does."""
     hits = np.nonzero(condition & (time >= after))[0]
@@ -137,9 +144,7 @@ def macro(vectors):
 
 
 def common(vectors, time, vdd, pd, release, final, stop=np.inf):
-    run = vector(vectors, "xdut.run")
-    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd, release)
-    figures = {"run_falls": run_falls(time, run, pd, vdd), "wake_clocks": clocks, "count_errors": count_errors(clocks)}
+    figures = run_checks(vectors, time, vdd, pd, release)
     before = time <= stop
     end = wake(time[before], vector(vectors, "vout")[before], vector(vectors, "ready")[before], vdd[before],
                release, final)

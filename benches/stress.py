@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import count_errors, pd_release, run_falls, vector, wake_clocks  # noqa: E402
+from measure import pd_release, run_checks, vector  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
 
 LOW_VOLTAGE_MODELS = {
@@ -174,12 +174,8 @@ def main():
           f"at {when * 1e6:.3f} us", file=sys.stderr)
     print(f"devices = {len(devices)}")
     pd = vector(vectors, "pd")
-    run = vector(vectors, "xdut.run")
-    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd,
-                         pd_release(time, pd, vdd))
-    print(f"run_falls = {run_falls(time, run, pd, vdd)}")
-    print(f"wake_clocks = {clocks}")
-    print(f"count_errors = {count_errors(clocks)}")
+    for name, value in run_checks(vectors, time, vdd, pd, pd_release(time, pd, vdd)).items():
+        print(f"{name} = {value}")
     print(f"vreg_over_vdd_v = {float((vector(vectors, 'xdut.vreg') - vdd).max()):.4f}")
     print(f"vmax_v = {vmax:.4f}")
 

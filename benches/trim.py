@@ -4,8 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (TARGET_V, count_errors, mean, pd_release, run_falls, vector, wake,  # noqa: E402
-                     wake_clocks, window)
+from measure import TARGET_V, mean, pd_release, run_checks, vector, wake, window  # noqa: E402
 from spicerun import BenchError, environment, macro_run, read_raw  # noqa: E402
 
 SEARCH_POINT = (1.8, 27.0)
@@ -66,14 +65,12 @@ def settled_means(vectors, windows_us):
     vdd = vector(vectors, "vdd")
     pd = vector(vectors, "pd")
     vout = vector(vectors, "vout")
-    run = vector(vectors, "xdut.run")
     results = [window(time, vout, a * 1e-6, b * 1e-6) for a, b in windows_us]
     first = windows_us[0][0] * 1e-6
     before = time <= first
     release = pd_release(time, pd, vdd)
     end = wake(time[before], vout[before], vector(vectors, "ready")[before], vdd[before], release, results[0][0])
-    clocks = wake_clocks(time, vector(vectors, "xdut.bias_ok"), vector(vectors, "clk"), run, vdd, release)
-    return results, run_falls(time, run, pd, vdd), end, clocks
+    return results, run_checks(vectors, time, vdd, pd, release), end
 
 
 class Runner:
@@ -90,13 +87,13 @@ class Runner:
         raw = macro_run(self.env, self.root, code, vdd, temp, stop_us, t_supply_us=t_supply_us, dvdd=dvdd,
                         tmax_ns=tmax_ns)
         data = read_raw(raw)
-        results, falls, end, clocks = settled_means(data, windows_us)
-        self.falls += falls
-        self.count_errors += count_errors(clocks)
+        results, checks, end = settled_means(data, windows_us)
+        self.falls += checks["run_falls"]
+        self.count_errors += checks["count_errors"]
         self.drifts += [abs(drift) for _, drift in results]
         self.log.append(f"{name}: code {code}, means {' '.join(f'{m:.4f}' for m, _ in results)} V, "
                         f"drifts {' '.join(f'{1e3 * d:+.2f}' for _, d in results)} mV, wake ends {end * 1e6:.2f} us, "
-                        f"{clocks} clocks from BIAS_OK to RUN, raw file {raw}")
+                        f"{checks['wake_clocks']} clocks from BIAS_OK to RUN, raw file {raw}")
         ratios = None
         if taps:
             a, b = (t * 1e-6 for t in windows_us[0])

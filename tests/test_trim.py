@@ -83,11 +83,10 @@ def test_settled_means_of_a_supply_stepped_run():
                "xdut.run": np.where(time > 3.5005e-6, 1.62, 0.0),
                "xdut.bias_ok": np.where(time > 1.75e-6, 1.62, 0.0),
                "clk": np.where((time >= 0.5e-6) & ((time * 1e7) % 1.0 < 0.5), 1.62, 0.0)}
-    results, falls, end, clocks = settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
+    results, checks, end = settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
     assert [m for m, _ in results] == pytest.approx([2.48, 2.49])
-    assert falls == 0
+    assert checks == {"run_falls": 0, "wake_clocks": 18, "count_errors": 0}
     assert end == pytest.approx(5e-6, abs=2e-9)
-    assert clocks == 18
     vectors["ready"] = np.where(time > 10e-6, 1.62, 0.0)
     with pytest.raises(BenchError):
         settled_means(vectors, ((9.5, 11.0), (14.5, 16.0)))
