@@ -77,13 +77,31 @@ MACRO_VECTORS = (["v(vdd)", "v(pd)", "v(clk)", "v(vout)", "v(ready)", "v(xdut.ru
 SHARED_POLLS = 3600
 
 
+TEMP_LINE = r"(?im)^\.temp\s+(\S+)\s*$"
+VDD_LINE = r"(?im)^\.param\s+vdd\s*=\s*(\S+)\s*$"
+
+
 def header_at(header_text, vdd, temp):
     """The corner's header with its supply and temperature replaced."""
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+", f".temp {temp:g}", header_text)
-    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+    text, temps = re.subn(TEMP_LINE, f".temp {temp:g}", header_text)
+    text, supplies = re.subn(VDD_LINE, f".param vdd={vdd:g}", text)
     if temps != 1 or supplies != 1:
         raise BenchError("the corner header has no single .temp and .param vdd line")
     return text
+
+
+def corner_point(header_path):
+    """Supply and temperature of the corner's header."""
+    with open(header_path) as handle:
+        text = handle.read()
+    temps = re.findall(TEMP_LINE, text)
+    supplies = re.findall(VDD_LINE, text)
+    if len(temps) != 1 or len(supplies) != 1:
+        raise BenchError(f"{header_path} has no single .temp and .param vdd line")
+    try:
+        return float(supplies[0]), float(temps[0])
+    except ValueError:
+        raise BenchError(f"{header_path}: .temp {temps[0]} or .param vdd={supplies[0]} is not a number") from None
 
 
 def trim_pins(code, vdd):

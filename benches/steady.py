@@ -6,26 +6,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import BENCHES  # noqa: E402
-from spicerun import BenchError, environment, macro_run, read_raw  # noqa: E402
+from spicerun import BenchError, corner_point, environment, macro_run, read_raw  # noqa: E402
 
 STEADY_BENCHES = ("regulate", "ripple", "iq", "wake")
 CENTRE_CODE = 8
 STOP_US = 13.5
-
-
-def corner_point(header_path):
-    """Supply and temperature of the corner's header."""
-    vdd = temp = None
-    with open(header_path) as handle:
-        for line in handle:
-            fields = line.lower().replace("=", " ").split()
-            if fields[:1] == [".temp"] and len(fields) == 2:
-                temp = float(fields[1])
-            elif fields[:2] == [".param", "vdd"] and len(fields) == 3:
-                vdd = float(fields[2])
-    if vdd is None or temp is None:
-        raise BenchError(f"{header_path} gives no .temp or no .param vdd")
-    return vdd, temp
 
 
 def main(argv):

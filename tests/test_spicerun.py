@@ -3,8 +3,7 @@ import os
 import pytest
 
 import spicerun
-from spicerun import BenchError, macro_deck, run_key, shared_run
-from steady import corner_point
+from spicerun import BenchError, corner_point, macro_deck, run_key, shared_run
 
 HEADER = "* tt\n.option seed=2\n.temp 27\n.param vdd=1.8\n.param vref=1.2\n"
 
