@@ -300,10 +300,14 @@ one found while assembling, are below.
        VDD level and is lost below about 0.8 V, so VOUT stays 0.75 V above
        VDD at the end of the ramp at tt and NG falls to -0.44 V.
      - minor
-     - Open. No overstress was shown (1.93 V at tt); the stress bench runs
-       the ramp-down at every corner.
-     - ``stress`` at every corner; listed in ``signoff/pending``
-       (``pd-ramp-down``)
+     - None. The tie run alone with its gate held at VSS by a source leaves
+       VOUT 0.68 to 0.76 V above a collapsed supply in the kit's tt, ss and
+       ff sections, so the residual is the tie's own threshold, not the lost
+       drive: below it no MOS device in the macro can conduct. A bleed fast
+       enough for a 10 us ramp would draw about 18 uA in PD against 200 nA
+       (``notes/pdswitch-ramp-down-threshold.md``). No overstress was shown
+       on the ramp (1.93 V at tt).
+     - ``stress`` at every corner; the tie's analysis deck in the note
    * - D4
      - In PD the tap held the amplifier's + input at VDD, and the source
        clamp M32 passed 360 nA from STAGE1 into REFSS and the divider:

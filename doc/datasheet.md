@@ -312,6 +312,7 @@ has its row and reason in `signoff/pending`.
   the loop's tracking error decays. The wake still meets its rows at every
   corner.
 - On a supply ramp-down in power-down, VOUT stays 0.75 V above VDD at the
-  end of the ramp at tt, because the tie to VDD loses its gate drive below
-  about 0.8 V.
+  end of the ramp at tt (stress bench, schematic blocks, extracted core),
+  because no MOS device conducts once VOUT is below the tie's threshold.
+  The charge left on the output decays through leakage.
 - The whole sign-off run takes longer than its 30-minute aim on 8 cores.
