@@ -386,6 +386,89 @@ adopted, and the overstress row stays pending (``logic-rail``).
      - Not adopted. One binned geometry, repeated for width.
      - the reviewer's runs
 
+Proposed regulated logic rail (second proposal, not adopted)
+------------------------------------------------------------
+
+The second proposal kept ctrl's kit cells and gave them a rail VL of 1.28 to
+1.50 V (aim 1.40 V) from a new cell: a pfet_01v8 pass device from VDD driven
+by a single-stage OTA that compares VREF with 6/7 of VL, 10 pF of MOS
+capacitance on VL as its intended dominant pole, and a native follower from
+VREF holding VL in PD. CLK, PD, PG and BIAS_OK were to enter through
+cross-coupled down-shifters with thick-oxide pull-downs, and RUN, HOLD and
+READY to leave through up-shifters with thick-oxide pull-downs and
+cross-coupled PMOS. A reviewer who had no part in it was given the
+specification, the plan and the proposal alone, and ran the kit's devices
+and cells (a ctrl stand-in of five dfrtp_1, two and3_1, dlclkp_1 and an
+and2_1 clock gate) at the three corners, choosing the sizes that the
+proposal left open. The change was not adopted; the overstress row stays
+pending (``logic-rail``, ``notes/logic-rail-regulated-review.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The CLK down-shifter sits ahead of ctrl's PD clock gate, so it
+       toggles in PD: 315 nA at tt with the clock running (89 nA from VDD,
+       227 nA from VL through the follower), against 200 nA, and VL sags
+       from 1.355 to 1.307 V within 2 us.
+     - serious
+     - Not adopted. CLK stopped by PD in the VDD domain, in a thick-oxide
+       gate, before anything that it drives; ipd rerun with the clock
+       running.
+     - the reviewer's runs
+   * - L2
+     - The rail oscillates: 3.33 MHz at tt with 0.96 V on the pass gate and
+       65 mV on VL, 4.2 MHz at ff_hot; loop phase margin 3 to -28 degrees at
+       tt and 9 to -36 at ff_hot from 0 to 50 uA, because the OTA's
+       high-impedance output at the pass gate is a second pole and the
+       10 pF does not dominate.
+     - serious
+     - Not adopted. Miller capacitance from the pass gate to VL, or a
+       buffer on the gate, and a loop row for the rail (at least 45 degrees
+       from the divider's 0.5 uA to the clocking peak, at every corner).
+     - the reviewer's runs
+   * - L3
+     - The up-shifter's thick-oxide pull-down drain is kicked to -0.45 to
+       -0.50 V by its own gate's falling edge, and drives the gate of a
+       1.8 V output inverter on VDD: 2.28, 2.07 and 2.48 V gate to source
+       at tt, ss_cold and ff_hot.
+     - serious
+     - Not adopted. The up-shifter's first output inverter of g5v0d10v5
+       devices; the stress bench to cover every node of the shifters.
+     - the reviewer's runs
+   * - L4
+     - In PD at ss_cold the follower holds VL at 1.174 V (1.249 V even at
+       1 pA), below the proposal's own 1.28 V floor, which it applied to PD
+       too; the state was still held.
+     - moderate
+     - Not adopted. A PD floor that a bench shows to hold state, and VL at
+       1.28 V or more before the first clock after the reset's release.
+     - the reviewer's runs
+   * - L5
+     - The VDD-domain inverter of the CLK down-shifter overshoots to
+       1.988 V at ff_hot with 0.5 ns clock edges through 50 ohm.
+     - minor
+     - Not adopted. The inverter of thick-oxide devices, which the L1 fix
+       gives.
+     - the reviewer's runs
+
+The reviewer also reported, without a finding: in the run with the clocked
+stand-in VL stayed within 1.385 to 1.440 V at tt, 1.419 to 1.428 V at
+ss_cold and 1.386 to 1.428 V at ff_hot, and the shifters switched at every
+corner; the down-shifter's pfet_01v8 saw 1.87 V at most, about 1.96 V if VL
+reached 1.50 V (not run); at ff_hot the off pass device leaks about 6 nA,
+and with less cell leakage than that VL would rise towards VDD; VDD drew
+1.07 uA in static PD at ff_hot, not traced. Not run by the review: the wake
+with a real bias cell, the supply ramp, PD entry and ramp-down, the kit
+cells' own kicks on VL, the drivers taking CK_RUN at VL level, the flow at
+the new library corners, mismatch and the simulation cost.
+
 Earlier project reviews
 -----------------------
 
