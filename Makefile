@@ -23,7 +23,7 @@ build/spice/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
-logic: build/spice/ctrl.spice build/logic/ctrl.v build/spice/boost_loop.spice
+logic: build/spice/ctrl.spice build/logic/ctrl.v build/spice/boost_loop.spice build/spice/logicrail_loop.spice
 
 # the loop bench breaks FB between the divider and the amplifier for its injection
 build/spice/boost_loop.spice: top/boost.spice
@@ -32,6 +32,14 @@ build/spice/boost_loop.spice: top/boost.spice
 	    -e 's/^xea VDD VSS FB REFSS/xea VDD VSS FB_EA REFSS/' \
 	    -e 's/^\.ends boost$$/.ends boost_loop/' $< > $@
 	@grep -q '^xea VDD VSS FB_EA REFSS' $@ && grep -q '^.subckt boost_loop .* FB FB_EA$$' $@
+
+# the rail's loop bench breaks FB between the divider and the input pair
+build/spice/logicrail_loop.spice: build/spice/logicrail.spice
+	@mkdir -p build/spice
+	sed -e 's/^\.subckt logicrail \(.*\)$$/.subckt logicrail_loop \1 FB FB_AMP/' \
+	    -e 's/^XM7 MIRROR FB /XM7 MIRROR FB_AMP /' \
+	    -e 's/^\.ends$$/.ends logicrail_loop/' $< > $@
+	@grep -q '^XM7 MIRROR FB_AMP ' $@ && grep -q '^.subckt logicrail_loop .* FB FB_AMP$$' $@
 
 build/logic/ctrl.json build/logic/ctrl.v: rtl/ctrl.sv rtl/synth.ys
 	@mkdir -p build/logic

@@ -1,0 +1,194 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -200 0 0 0 {name=p900 lab=VDD}
+C {devices/iopin.sym} -200 20 0 0 {name=p901 lab=VSS}
+C {devices/ipin.sym} -200 40 0 0 {name=p902 lab=VREF}
+C {devices/ipin.sym} -200 60 0 0 {name=p903 lab=IBN}
+C {devices/ipin.sym} -200 80 0 0 {name=p904 lab=PD}
+C {devices/iopin.sym} -200 100 0 0 {name=p905 lab=VL}
+T {power-down inverse} 0 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=p0 lab=VDD}
+C {devices/lab_pin.sym} -20 0 0 0 {name=p1 lab=PD}
+C {devices/lab_pin.sym} 20 30 0 0 {name=p2 lab=PD_B}
+C {devices/lab_pin.sym} 20 0 0 0 {name=p3 lab=VDD}
+T {thick oxide because pd_b swings to vdd on a gate} 40 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 0 0 0 {name=M2 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=p4 lab=PD_B}
+C {devices/lab_pin.sym} 280 0 0 0 {name=p5 lab=PD}
+C {devices/lab_pin.sym} 320 30 0 0 {name=p6 lab=VSS}
+C {devices/lab_pin.sym} 320 0 0 0 {name=p7 lab=VSS}
+T {minimum thick device, static node} 340 30 0 0 0.2 0.2 {}
+T {tail mirror, ibn from the bias} 0 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M3 W=1 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 370 0 0 {name=p8 lab=IBN}
+C {devices/lab_pin.sym} -20 400 0 0 {name=p9 lab=IBN}
+C {devices/lab_pin.sym} 20 430 0 0 {name=p10 lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 0 {name=p11 lab=VSS}
+T {diode for the 0.25 ua of ibn} 40 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M4 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 370 0 0 {name=p12 lab=SOURCE_P}
+C {devices/lab_pin.sym} 280 400 0 0 {name=p13 lab=IBN}
+C {devices/lab_pin.sym} 320 430 0 0 {name=p14 lab=VSS}
+C {devices/lab_pin.sym} 320 400 0 0 {name=p15 lab=VSS}
+T {x4 per side, 1 ua each} 340 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M5 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 370 0 0 {name=p16 lab=SOURCE_N}
+C {devices/lab_pin.sym} 580 400 0 0 {name=p17 lab=IBN}
+C {devices/lab_pin.sym} 620 430 0 0 {name=p18 lab=VSS}
+C {devices/lab_pin.sym} 620 400 0 0 {name=p19 lab=VSS}
+T {matches m4} 640 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 400 0 0 {name=M6 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 370 0 0 {name=p20 lab=IBN}
+C {devices/lab_pin.sym} 880 400 0 0 {name=p21 lab=PD}
+C {devices/lab_pin.sym} 920 430 0 0 {name=p22 lab=VSS}
+C {devices/lab_pin.sym} 920 400 0 0 {name=p23 lab=VSS}
+T {thick oxide, gate at vdd in power-down} 940 430 0 0 0.2 0.2 {}
+T {input pair, degenerated, feedback on the diode side} 0 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 770 0 0 {name=p24 lab=MIRROR}
+C {devices/lab_pin.sym} -20 800 0 0 {name=p25 lab=FB}
+C {devices/lab_pin.sym} 20 830 0 0 {name=p26 lab=SOURCE_P}
+C {devices/lab_pin.sym} 20 800 0 0 {name=p27 lab=VSS}
+T {long and narrow, so the sources sit low and ng reaches 0.4 v, ss_cold} 40 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M8 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 770 0 0 {name=p28 lab=NG}
+C {devices/lab_pin.sym} 280 800 0 0 {name=p29 lab=VREF}
+C {devices/lab_pin.sym} 320 830 0 0 {name=p30 lab=SOURCE_N}
+C {devices/lab_pin.sym} 320 800 0 0 {name=p31 lab=VSS}
+T {matches m7} 340 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 800 0 0 {name=R1 W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 770 0 0 {name=p32 lab=SOURCE_P}
+C {devices/lab_pin.sym} 600 830 0 0 {name=p33 lab=SOURCE_N}
+C {devices/lab_pin.sym} 580 800 0 0 {name=p34 lab=VSS}
+T {sets gm for the crossover, no dc drop across it} 640 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=M9 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 770 0 0 {name=p35 lab=VDD}
+C {devices/lab_pin.sym} 880 800 0 0 {name=p36 lab=MIRROR}
+C {devices/lab_pin.sym} 920 830 0 0 {name=p37 lab=MIRROR}
+C {devices/lab_pin.sym} 920 800 0 0 {name=p38 lab=VDD}
+T {lvt keeps m7 saturated with fb above vref at 1.62 v, ss_cold} 940 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=M10 W=1 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=p39 lab=VDD}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=p40 lab=MIRROR}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=p41 lab=NG}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=p42 lab=VDD}
+T {matches m9, lifts ng to within 0.2 v of vdd} 1240 830 0 0 0.2 0.2 {}
+T {pass device and compensation} 0 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=M11 W=40 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=p43 lab=VDD}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=p44 lab=NG}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=p45 lab=VL}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=p46 lab=VDD}
+T {standard vt so it is off with the gate 0.2 v below vdd, ff_hot} 40 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1170 0 0 {name=p47 lab=VDD}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=p48 lab=PD_B}
+C {devices/lab_pin.sym} 320 1230 0 0 {name=p49 lab=NG}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=p50 lab=VDD}
+T {holds the pass device off in power-down} 340 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=p51 lab=NG}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=p52 lab=ZERO}
+T {miller capacitance from the pass gate to vl} 640 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 1200 0 0 {name=R2 W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1170 0 0 {name=p53 lab=ZERO}
+C {devices/lab_pin.sym} 900 1230 0 0 {name=p54 lab=VL}
+C {devices/lab_pin.sym} 880 1200 0 0 {name=p55 lab=VSS}
+T {left-half-plane zero near the crossover} 940 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=M13 W=10 L=10 nf=1 mult=12 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=p56 lab=VSS}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=p57 lab=VL}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=p58 lab=VSS}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=p59 lab=VSS}
+T {about 10 pf on vl for the cells' edges} 1240 1230 0 0 0.2 0.2 {}
+T {divider, open in power-down} 0 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1600 0 0 {name=R3 W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1570 0 0 {name=p60 lab=VL}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=p61 lab=FB}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=p62 lab=VSS}
+T {divider current sets the lowest pass gm} 40 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1600 0 0 {name=R4 W=1 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=p63 lab=FB}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=p64 lab=DIVIDER_FOOT}
+C {devices/lab_pin.sym} 280 1600 0 0 {name=p65 lab=VSS}
+T {vl = 7/6 vref} 340 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1570 0 0 {name=p66 lab=DIVIDER_FOOT}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=p67 lab=PD_B}
+C {devices/lab_pin.sym} 620 1630 0 0 {name=p68 lab=VSS}
+C {devices/lab_pin.sym} 620 1600 0 0 {name=p69 lab=VSS}
+T {a few mv at the divider current} 640 1630 0 0 0.2 0.2 {}
+T {power-down floor from vref} 0 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=p70 lab=VREF}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p71 lab=PD_B}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=p72 lab=VL}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=p73 lab=VDD}
+T {vl follows vref in power-down, and sinks the pass device's leakage} 40 2030 0 0 0.2 0.2 {}
+T {estimated wire loads} 0 2240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2400 0 0 {name=CW74 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 0 2370 0 0 {name=p74 lab=NG}
+C {devices/lab_pin.sym} 0 2430 0 0 {name=p75 lab=VSS}
+C {devices/capa.sym} 300 2400 0 0 {name=CW76 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 300 2370 0 0 {name=p76 lab=FB}
+C {devices/lab_pin.sym} 300 2430 0 0 {name=p77 lab=VSS}
+C {devices/capa.sym} 600 2400 0 0 {name=CW78 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=p78 lab=MIRROR}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=p79 lab=VSS}
+C {devices/capa.sym} 900 2400 0 0 {name=CW80 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 900 2370 0 0 {name=p80 lab=PD_B}
+C {devices/lab_pin.sym} 900 2430 0 0 {name=p81 lab=VSS}
+T {estimated wire loads} 0 2640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 2800 0 0 {name=CW82 m=1 value=20f device="estimated wire"}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=p82 lab=VL}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=p83 lab=VSS}
