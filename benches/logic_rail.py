@@ -71,10 +71,10 @@ cw_bias_ok BIAS_OK VSS 10f
 xbias VDD VSS PD IBN_EA IBN_CMP BIAS_OK bias
 xea_load IBN_EA IBN_EA VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-xrail VDD VSS VREF IBN_CMP PD VL logicrail
-xclock VDD VSS VL CLK PD CLK_L clockgate
+xrail VDD VSS VREF IBN_CMP PD VL VL_OK logicrail
+xclock VDD VSS VL CLK PD BIAS_OK VL_OK CLK_L ENABLE clockgate
 xdown_pd VDD VSS VL PD PD_L levelshift_down
-xdown_ok VDD VSS VL BIAS_OK OK_L levelshift_down
+xdown_ok VDD VSS VL ENABLE OK_L levelshift_down
 xdown_pg VDD VSS VL PG PG_L levelshift_down
 xctrl CLK_L PD_L OK_L PG_L READY_L RUN_L HOLD_L CK_RUN VL VSS ctrl
 xup_run VDD VSS VL RUN_L RUN levelshift_up
@@ -96,6 +96,7 @@ cw_first ck_first VSS 5f
 .control
 set num_threads=1
 tran 1n {stop}u 0 2n
+rusage time
 write {raw}
 .endc
 .end
@@ -118,10 +119,10 @@ vpg pg_source 0 0
 rpg pg_source PG 10k
 xbias VDD_BIAS VSS PD IBN_EA IBN_CMP BIAS_OK bias
 xea_load IBN_EA IBN_EA VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrail VDD VSS VREF IBN_CMP PD VL logicrail
-xclock VDD VSS VL CLK PD CLK_L clockgate
+xrail VDD VSS VREF IBN_CMP PD VL VL_OK logicrail
+xclock VDD VSS VL CLK PD BIAS_OK VL_OK CLK_L ENABLE clockgate
 xdown_pd VDD VSS VL PD PD_L levelshift_down
-xdown_ok VDD VSS VL BIAS_OK OK_L levelshift_down
+xdown_ok VDD VSS VL ENABLE OK_L levelshift_down
 xdown_pg VDD VSS VL PG PG_L levelshift_down
 xctrl CLK_L PD_L OK_L PG_L READY_L RUN_L HOLD_L CK_RUN VL VSS ctrl
 xup_run VDD VSS VL RUN_L RUN levelshift_up
@@ -168,10 +169,10 @@ def devices_of(paths, netlist):
             texts.append(handle.read())
     subcircuits = parse_subcircuits(texts)
     top = {"xbias": ("bias", "vdd vss pd ibn_ea ibn_cmp bias_ok"),
-           "xrail": ("logicrail", "vdd vss vref ibn_cmp pd vl"),
-           "xclock": ("clockgate", "vdd vss vl clk pd clk_l"),
+           "xrail": ("logicrail", "vdd vss vref ibn_cmp pd vl vl_ok"),
+           "xclock": ("clockgate", "vdd vss vl clk pd bias_ok vl_ok clk_l enable"),
            "xdown_pd": ("levelshift_down", "vdd vss vl pd pd_l"),
-           "xdown_ok": ("levelshift_down", "vdd vss vl bias_ok ok_l"),
+           "xdown_ok": ("levelshift_down", "vdd vss vl enable ok_l"),
            "xdown_pg": ("levelshift_down", "vdd vss vl pg pg_l"),
            "xctrl": ("ctrl", "clk_l pd_l ok_l pg_l ready_l run_l hold_l ck_run vl vss"),
            "xup_run": ("levelshift_up", "vdd vss vl run_l run"),
@@ -236,7 +237,7 @@ def block(env, root, work):
     devices = devices_of(paths, env["SIGNOFF_NETLIST"])
     nodes = sorted({node for _, _, terminals in devices for node in terminals if node != "0"})
     extra = ["vdd", "vref", "pd", "clk", "pg", "bias_ok", "vl", "clk_l", "pd_l", "ok_l", "pg_l", "run", "hold",
-             "ready", "run_l", "hold_l", "ready_l", "ck_run", "xctrl.reset_sync_1", "xctrl.run_q",
+             "ready", "run_l", "hold_l", "ready_l", "ck_run", "vl_ok", "enable", "xctrl.reset_sync_1", "xctrl.run_q",
              "xctrl.wake_count_0", "xctrl.wake_count_3", "xctrl.pg_sync_1", "xrail.ng"]
     saved = nodes + [node for node in extra if node not in nodes]
     saves = [".save " + " ".join(f"v({n})" for n in saved[k:k + 20]) for k in range(0, len(saved), 20)]

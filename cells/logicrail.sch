@@ -10,6 +10,7 @@ C {devices/ipin.sym} -200 40 0 0 {name=p902 lab=VREF}
 C {devices/ipin.sym} -200 60 0 0 {name=p903 lab=IBN}
 C {devices/ipin.sym} -200 80 0 0 {name=p904 lab=PD}
 C {devices/iopin.sym} -200 100 0 0 {name=p905 lab=VL}
+C {devices/opin.sym} -200 120 0 0 {name=p906 lab=VL_OK}
 T {power-down inverse} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -39,7 +40,7 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=p9 lab=IBN}
 C {devices/lab_pin.sym} 20 430 0 0 {name=p10 lab=VSS}
 C {devices/lab_pin.sym} 20 400 0 0 {name=p11 lab=VSS}
 T {diode for the 0.25 ua of ibn} 40 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M4 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=M4 W=1 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,8 +48,8 @@ C {devices/lab_pin.sym} 320 370 0 0 {name=p12 lab=SOURCE_P}
 C {devices/lab_pin.sym} 280 400 0 0 {name=p13 lab=IBN}
 C {devices/lab_pin.sym} 320 430 0 0 {name=p14 lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 0 {name=p15 lab=VSS}
-T {x4 per side, 1 ua each} 340 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M5 W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+T {x8 per side, 2 ua each, for the slew at wake} 340 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=M5 W=1 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -67,7 +68,7 @@ C {devices/lab_pin.sym} 920 430 0 0 {name=p22 lab=VSS}
 C {devices/lab_pin.sym} 920 400 0 0 {name=p23 lab=VSS}
 T {thick oxide, gate at vdd in power-down} 940 430 0 0 0.2 0.2 {}
 T {input pair, degenerated, feedback on the diode side} 0 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M7 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=M7 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,8 +76,8 @@ C {devices/lab_pin.sym} 20 770 0 0 {name=p24 lab=MIRROR}
 C {devices/lab_pin.sym} -20 800 0 0 {name=p25 lab=FB}
 C {devices/lab_pin.sym} 20 830 0 0 {name=p26 lab=SOURCE_P}
 C {devices/lab_pin.sym} 20 800 0 0 {name=p27 lab=VSS}
-T {long and narrow, so the sources sit low and ng reaches 0.4 v, ss_cold} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=M8 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {thick oxide because the drain reaches vdd in power-down, and its threshold lets ng reach 0.4 v, ss_cold} 40 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 800 0 0 {name=M8 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -85,7 +86,7 @@ C {devices/lab_pin.sym} 280 800 0 0 {name=p29 lab=VREF}
 C {devices/lab_pin.sym} 320 830 0 0 {name=p30 lab=SOURCE_N}
 C {devices/lab_pin.sym} 320 800 0 0 {name=p31 lab=VSS}
 T {matches m7} 340 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 600 800 0 0 {name=R1 W=0.35 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 800 0 0 {name=R1 W=0.35 L=60 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 770 0 0 {name=p32 lab=SOURCE_P}
 C {devices/lab_pin.sym} 600 830 0 0 {name=p33 lab=SOURCE_N}
 C {devices/lab_pin.sym} 580 800 0 0 {name=p34 lab=VSS}
@@ -118,7 +119,7 @@ C {devices/lab_pin.sym} -20 1200 0 0 {name=p44 lab=NG}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=p45 lab=VL}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=p46 lab=VDD}
 T {standard vt so it is off with the gate 0.2 v below vdd, ff_hot} 40 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1200 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 1200 0 0 {name=M12 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,12 +127,12 @@ C {devices/lab_pin.sym} 320 1170 0 0 {name=p47 lab=VDD}
 C {devices/lab_pin.sym} 280 1200 0 0 {name=p48 lab=PD_B}
 C {devices/lab_pin.sym} 320 1230 0 0 {name=p49 lab=NG}
 C {devices/lab_pin.sym} 320 1200 0 0 {name=p50 lab=VDD}
-T {holds the pass device off in power-down} 340 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {thick oxide, holds the pass device off in power-down with its gate at vss} 340 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1170 0 0 {name=p51 lab=NG}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=p52 lab=ZERO}
 T {miller capacitance from the pass gate to vl} 640 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 900 1200 0 0 {name=R2 W=0.35 L=40 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 900 1200 0 0 {name=R2 W=0.35 L=4 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1170 0 0 {name=p53 lab=ZERO}
 C {devices/lab_pin.sym} 900 1230 0 0 {name=p54 lab=VL}
 C {devices/lab_pin.sym} 880 1200 0 0 {name=p55 lab=VSS}
@@ -146,49 +147,157 @@ C {devices/lab_pin.sym} 1220 1230 0 0 {name=p58 lab=VSS}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=p59 lab=VSS}
 T {about 10 pf on vl for the cells' edges} 1240 1230 0 0 0.2 0.2 {}
 T {divider, open in power-down} 0 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 1600 0 0 {name=R3 W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1600 0 0 {name=R3 W=1 L=13.5 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1570 0 0 {name=p60 lab=VL}
-C {devices/lab_pin.sym} 0 1630 0 0 {name=p61 lab=FB}
+C {devices/lab_pin.sym} 0 1630 0 0 {name=p61 lab=TAP_OK}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=p62 lab=VSS}
 T {divider current sets the lowest pass gm} 40 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 300 1600 0 0 {name=R4 W=1 L=150 model=res_xhigh_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 1570 0 0 {name=p63 lab=FB}
-C {devices/lab_pin.sym} 300 1630 0 0 {name=p64 lab=DIVIDER_FOOT}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1600 0 0 {name=R5 W=1 L=12.1 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1570 0 0 {name=p63 lab=TAP_OK}
+C {devices/lab_pin.sym} 300 1630 0 0 {name=p64 lab=FB}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=p65 lab=VSS}
-T {vl = 7/6 vref} 340 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1600 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {tap_ok reaches vref at vl = 1.30 v} 340 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 600 1600 0 0 {name=R4 W=1 L=150 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1570 0 0 {name=p66 lab=FB}
+C {devices/lab_pin.sym} 600 1630 0 0 {name=p67 lab=DIVIDER_FOOT}
+C {devices/lab_pin.sym} 580 1600 0 0 {name=p68 lab=VSS}
+T {vl = 1.40 v with the heads of the three} 640 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1600 0 0 {name=M14 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 1570 0 0 {name=p66 lab=DIVIDER_FOOT}
-C {devices/lab_pin.sym} 580 1600 0 0 {name=p67 lab=PD_B}
-C {devices/lab_pin.sym} 620 1630 0 0 {name=p68 lab=VSS}
-C {devices/lab_pin.sym} 620 1600 0 0 {name=p69 lab=VSS}
-T {a few mv at the divider current} 640 1630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 920 1570 0 0 {name=p69 lab=DIVIDER_FOOT}
+C {devices/lab_pin.sym} 880 1600 0 0 {name=p70 lab=PD_B}
+C {devices/lab_pin.sym} 920 1630 0 0 {name=p71 lab=VSS}
+C {devices/lab_pin.sym} 920 1600 0 0 {name=p72 lab=VSS}
+T {thick oxide, gate at vdd, a few mv at the divider current} 940 1630 0 0 0.2 0.2 {}
 T {power-down floor from vref} 0 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=p70 lab=VREF}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=p71 lab=PD_B}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=p72 lab=VL}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=p73 lab=VDD}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=p73 lab=VREF}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p74 lab=PD_B}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=p75 lab=VL}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=p76 lab=VDD}
 T {vl follows vref in power-down, and sinks the pass device's leakage} 40 2030 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2400 0 0 {name=CW74 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 0 2370 0 0 {name=p74 lab=NG}
-C {devices/lab_pin.sym} 0 2430 0 0 {name=p75 lab=VSS}
-C {devices/capa.sym} 300 2400 0 0 {name=CW76 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 300 2370 0 0 {name=p76 lab=FB}
-C {devices/lab_pin.sym} 300 2430 0 0 {name=p77 lab=VSS}
-C {devices/capa.sym} 600 2400 0 0 {name=CW78 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 600 2370 0 0 {name=p78 lab=MIRROR}
-C {devices/lab_pin.sym} 600 2430 0 0 {name=p79 lab=VSS}
-C {devices/capa.sym} 900 2400 0 0 {name=CW80 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 900 2370 0 0 {name=p80 lab=PD_B}
-C {devices/lab_pin.sym} 900 2430 0 0 {name=p81 lab=VSS}
+T {vl good, which releases the clock and ctrl's reset} 0 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=M16 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=p77 lab=OK_MIRROR}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=p78 lab=TAP_OK}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=p79 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=p80 lab=VSS}
+T {thick oxide because the drain reaches vdd} 40 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2400 0 0 {name=M17 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=p81 lab=OK_OUT}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=p82 lab=VREF}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=p83 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=p84 lab=VSS}
+T {matches m16} 340 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M18 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=p85 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=p86 lab=IBN}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=p87 lab=VSS}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=p88 lab=VSS}
+T {x2, 0.5 ua} 640 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2400 0 0 {name=M19 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=p89 lab=VDD}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=p90 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=p91 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=p92 lab=VDD}
+T {thick oxide because ok_out swings from vss to vdd} 940 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=M20 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=p93 lab=VDD}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=p94 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=p95 lab=OK_OUT}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=p96 lab=VDD}
+T {matches m19} 1240 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2400 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 2370 0 0 {name=p97 lab=OK_OUT}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=p98 lab=PD}
+C {devices/lab_pin.sym} 1520 2430 0 0 {name=p99 lab=VSS}
+C {devices/lab_pin.sym} 1520 2400 0 0 {name=p100 lab=VSS}
+T {vl_ok low in power-down} 1540 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 2370 0 0 {name=p101 lab=VDD}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=p102 lab=OK_OUT}
+C {devices/lab_pin.sym} 1820 2430 0 0 {name=p103 lab=OK_B}
+C {devices/lab_pin.sym} 1820 2400 0 0 {name=p104 lab=VDD}
+T {squares the comparator's slow edge on vdd} 1840 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 2400 0 0 {name=M23 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=p105 lab=OK_B}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=p106 lab=OK_OUT}
+C {devices/lab_pin.sym} 2120 2430 0 0 {name=p107 lab=VSS}
+C {devices/lab_pin.sym} 2120 2400 0 0 {name=p108 lab=VSS}
+T {minimum thick device} 2140 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2400 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 2370 0 0 {name=p109 lab=VDD}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=p110 lab=OK_B}
+C {devices/lab_pin.sym} 2420 2430 0 0 {name=p111 lab=VL_OK}
+C {devices/lab_pin.sym} 2420 2400 0 0 {name=p112 lab=VDD}
+T {minimum thick device} 2440 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 2400 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2720 2370 0 0 {name=p113 lab=VL_OK}
+C {devices/lab_pin.sym} 2680 2400 0 0 {name=p114 lab=OK_B}
+C {devices/lab_pin.sym} 2720 2430 0 0 {name=p115 lab=VSS}
+C {devices/lab_pin.sym} 2720 2400 0 0 {name=p116 lab=VSS}
+T {minimum thick device} 2740 2430 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 2640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2800 0 0 {name=CW82 m=1 value=20f device="estimated wire"}
-C {devices/lab_pin.sym} 0 2770 0 0 {name=p82 lab=VL}
-C {devices/lab_pin.sym} 0 2830 0 0 {name=p83 lab=VSS}
+C {devices/capa.sym} 0 2800 0 0 {name=CW117 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=p117 lab=NG}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=p118 lab=VSS}
+C {devices/capa.sym} 300 2800 0 0 {name=CW119 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 300 2770 0 0 {name=p119 lab=FB}
+C {devices/lab_pin.sym} 300 2830 0 0 {name=p120 lab=VSS}
+C {devices/capa.sym} 600 2800 0 0 {name=CW121 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 600 2770 0 0 {name=p121 lab=MIRROR}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=p122 lab=VSS}
+C {devices/capa.sym} 900 2800 0 0 {name=CW123 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 900 2770 0 0 {name=p123 lab=PD_B}
+C {devices/lab_pin.sym} 900 2830 0 0 {name=p124 lab=VSS}
+C {devices/capa.sym} 1200 2800 0 0 {name=CW125 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1200 2770 0 0 {name=p125 lab=TAP_OK}
+C {devices/lab_pin.sym} 1200 2830 0 0 {name=p126 lab=VSS}
+C {devices/capa.sym} 1500 2800 0 0 {name=CW127 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1500 2770 0 0 {name=p127 lab=OK_OUT}
+C {devices/lab_pin.sym} 1500 2830 0 0 {name=p128 lab=VSS}
+C {devices/capa.sym} 1800 2800 0 0 {name=CW129 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1800 2770 0 0 {name=p129 lab=OK_B}
+C {devices/lab_pin.sym} 1800 2830 0 0 {name=p130 lab=VSS}
+C {devices/capa.sym} 2100 2800 0 0 {name=CW131 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 2100 2770 0 0 {name=p131 lab=VL_OK}
+C {devices/lab_pin.sym} 2100 2830 0 0 {name=p132 lab=VSS}
+T {estimated wire loads} 0 3040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 3200 0 0 {name=CW133 m=1 value=20f device="estimated wire"}
+C {devices/lab_pin.sym} 0 3170 0 0 {name=p133 lab=VL}
+C {devices/lab_pin.sym} 0 3230 0 0 {name=p134 lab=VSS}
