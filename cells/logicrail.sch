@@ -9,8 +9,9 @@ C {devices/iopin.sym} -200 20 0 0 {name=p901 lab=VSS}
 C {devices/ipin.sym} -200 40 0 0 {name=p902 lab=VREF}
 C {devices/ipin.sym} -200 60 0 0 {name=p903 lab=IBN}
 C {devices/ipin.sym} -200 80 0 0 {name=p904 lab=PD}
-C {devices/iopin.sym} -200 100 0 0 {name=p905 lab=VL}
-C {devices/opin.sym} -200 120 0 0 {name=p906 lab=VL_OK}
+C {devices/ipin.sym} -200 100 0 0 {name=p905 lab=BIAS_OK}
+C {devices/iopin.sym} -200 120 0 0 {name=p906 lab=VL}
+C {devices/opin.sym} -200 140 0 0 {name=p907 lab=VL_OK}
 T {power-down inverse} 0 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -171,133 +172,202 @@ C {devices/lab_pin.sym} 880 1600 0 0 {name=p70 lab=PD_B}
 C {devices/lab_pin.sym} 920 1630 0 0 {name=p71 lab=VSS}
 C {devices/lab_pin.sym} 920 1600 0 0 {name=p72 lab=VSS}
 T {thick oxide, gate at vdd, a few mv at the divider current} 940 1630 0 0 0.2 0.2 {}
-T {power-down floor from vref} 0 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {floor from vref in power-down and until bias_ok} 0 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2000 0 0 {name=M26 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=p73 lab=VREF}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=p74 lab=PD_B}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=p75 lab=VL}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=p73 lab=VDD}
+C {devices/lab_pin.sym} -20 2000 0 0 {name=p74 lab=BIAS_OK}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=p75 lab=BIAS_OK_B}
 C {devices/lab_pin.sym} 20 2000 0 0 {name=p76 lab=VDD}
-T {vl follows vref in power-down, and sinks the pass device's leakage} 40 2030 0 0 0.2 0.2 {}
+T {thick oxide throughout the vdd domain} 40 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2000 0 0 {name=M27 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 320 1970 0 0 {name=p77 lab=BIAS_OK_B}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=p78 lab=BIAS_OK}
+C {devices/lab_pin.sym} 320 2030 0 0 {name=p79 lab=VSS}
+C {devices/lab_pin.sym} 320 2000 0 0 {name=p80 lab=VSS}
+T {minimum thick device} 340 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2000 0 0 {name=M28 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 1970 0 0 {name=p81 lab=VDD}
+C {devices/lab_pin.sym} 580 2000 0 0 {name=p82 lab=PD}
+C {devices/lab_pin.sym} 620 2030 0 0 {name=p83 lab=FLOOR_STACK}
+C {devices/lab_pin.sym} 620 2000 0 0 {name=p84 lab=VDD}
+T {twice the width for the stack} 640 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2000 0 0 {name=M29 W=0.84 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 920 1970 0 0 {name=p85 lab=FLOOR_STACK}
+C {devices/lab_pin.sym} 880 2000 0 0 {name=p86 lab=BIAS_OK_B}
+C {devices/lab_pin.sym} 920 2030 0 0 {name=p87 lab=FLOOR_OFF}
+C {devices/lab_pin.sym} 920 2000 0 0 {name=p88 lab=VDD}
+T {matches m28} 940 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2000 0 0 {name=M30 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1220 1970 0 0 {name=p89 lab=FLOOR_OFF}
+C {devices/lab_pin.sym} 1180 2000 0 0 {name=p90 lab=PD}
+C {devices/lab_pin.sym} 1220 2030 0 0 {name=p91 lab=VSS}
+C {devices/lab_pin.sym} 1220 2000 0 0 {name=p92 lab=VSS}
+T {minimum thick device} 1240 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2000 0 0 {name=M31 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 1970 0 0 {name=p93 lab=FLOOR_OFF}
+C {devices/lab_pin.sym} 1480 2000 0 0 {name=p94 lab=BIAS_OK_B}
+C {devices/lab_pin.sym} 1520 2030 0 0 {name=p95 lab=VSS}
+C {devices/lab_pin.sym} 1520 2000 0 0 {name=p96 lab=VSS}
+T {minimum thick device} 1540 2030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 2000 0 0 {name=M15 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1970 0 0 {name=p97 lab=VREF}
+C {devices/lab_pin.sym} 1780 2000 0 0 {name=p98 lab=FLOOR_OFF}
+C {devices/lab_pin.sym} 1820 2030 0 0 {name=p99 lab=VL}
+C {devices/lab_pin.sym} 1820 2000 0 0 {name=p100 lab=VL}
+T {holds vl at vref until the loop has its tail current, and sinks the pass device's leakage; n-well on vl so the gate sees at most vdd - vl} 1840 2030 0 0 0.2 0.2 {}
 T {vl good, which releases the clock and ctrl's reset} 0 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2400 0 0 {name=M16 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 2370 0 0 {name=p77 lab=OK_MIRROR}
-C {devices/lab_pin.sym} -20 2400 0 0 {name=p78 lab=TAP_OK}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=p79 lab=OK_SOURCE}
-C {devices/lab_pin.sym} 20 2400 0 0 {name=p80 lab=VSS}
+C {devices/lab_pin.sym} 20 2370 0 0 {name=p101 lab=OK_MIRROR}
+C {devices/lab_pin.sym} -20 2400 0 0 {name=p102 lab=TAP_OK}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=p103 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 20 2400 0 0 {name=p104 lab=VSS}
 T {thick oxide because the drain reaches vdd} 40 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 2400 0 0 {name=M17 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 2370 0 0 {name=p81 lab=OK_OUT}
-C {devices/lab_pin.sym} 280 2400 0 0 {name=p82 lab=VREF}
-C {devices/lab_pin.sym} 320 2430 0 0 {name=p83 lab=OK_SOURCE}
-C {devices/lab_pin.sym} 320 2400 0 0 {name=p84 lab=VSS}
+C {devices/lab_pin.sym} 320 2370 0 0 {name=p105 lab=OK_DRAIN}
+C {devices/lab_pin.sym} 280 2400 0 0 {name=p106 lab=VREF}
+C {devices/lab_pin.sym} 320 2430 0 0 {name=p107 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 320 2400 0 0 {name=p108 lab=VSS}
 T {matches m16} 340 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=M18 W=1 L=4 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 2370 0 0 {name=p85 lab=OK_SOURCE}
-C {devices/lab_pin.sym} 580 2400 0 0 {name=p86 lab=IBN}
-C {devices/lab_pin.sym} 620 2430 0 0 {name=p87 lab=VSS}
-C {devices/lab_pin.sym} 620 2400 0 0 {name=p88 lab=VSS}
+C {devices/lab_pin.sym} 620 2370 0 0 {name=p109 lab=OK_SOURCE}
+C {devices/lab_pin.sym} 580 2400 0 0 {name=p110 lab=IBN}
+C {devices/lab_pin.sym} 620 2430 0 0 {name=p111 lab=VSS}
+C {devices/lab_pin.sym} 620 2400 0 0 {name=p112 lab=VSS}
 T {x2, 0.5 ua} 640 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 2400 0 0 {name=M19 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 920 2370 0 0 {name=p89 lab=VDD}
-C {devices/lab_pin.sym} 880 2400 0 0 {name=p90 lab=OK_MIRROR}
-C {devices/lab_pin.sym} 920 2430 0 0 {name=p91 lab=OK_MIRROR}
-C {devices/lab_pin.sym} 920 2400 0 0 {name=p92 lab=VDD}
+C {devices/lab_pin.sym} 920 2370 0 0 {name=p113 lab=VDD}
+C {devices/lab_pin.sym} 880 2400 0 0 {name=p114 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 920 2430 0 0 {name=p115 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 920 2400 0 0 {name=p116 lab=VDD}
 T {thick oxide because ok_out swings from vss to vdd} 940 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=M20 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 2370 0 0 {name=p93 lab=VDD}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=p94 lab=OK_MIRROR}
-C {devices/lab_pin.sym} 1220 2430 0 0 {name=p95 lab=OK_OUT}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=p96 lab=VDD}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=p117 lab=VDD}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=p118 lab=OK_MIRROR}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=p119 lab=OK_OUT}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=p120 lab=VDD}
 T {matches m19} 1240 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 2400 0 0 {name=M21 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1520 2370 0 0 {name=p97 lab=OK_OUT}
-C {devices/lab_pin.sym} 1480 2400 0 0 {name=p98 lab=PD}
-C {devices/lab_pin.sym} 1520 2430 0 0 {name=p99 lab=VSS}
-C {devices/lab_pin.sym} 1520 2400 0 0 {name=p100 lab=VSS}
+C {devices/lab_pin.sym} 1520 2370 0 0 {name=p121 lab=OK_OUT}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=p122 lab=PD}
+C {devices/lab_pin.sym} 1520 2430 0 0 {name=p123 lab=VSS}
+C {devices/lab_pin.sym} 1520 2400 0 0 {name=p124 lab=VSS}
 T {vl_ok low in power-down} 1540 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2400 0 0 {name=M22 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1820 2370 0 0 {name=p101 lab=VDD}
-C {devices/lab_pin.sym} 1780 2400 0 0 {name=p102 lab=OK_OUT}
-C {devices/lab_pin.sym} 1820 2430 0 0 {name=p103 lab=OK_B}
-C {devices/lab_pin.sym} 1820 2400 0 0 {name=p104 lab=VDD}
+C {devices/lab_pin.sym} 1820 2370 0 0 {name=p125 lab=VDD}
+C {devices/lab_pin.sym} 1780 2400 0 0 {name=p126 lab=OK_OUT}
+C {devices/lab_pin.sym} 1820 2430 0 0 {name=p127 lab=OK_B}
+C {devices/lab_pin.sym} 1820 2400 0 0 {name=p128 lab=VDD}
 T {squares the comparator's slow edge on vdd} 1840 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 2400 0 0 {name=M23 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2120 2370 0 0 {name=p105 lab=OK_B}
-C {devices/lab_pin.sym} 2080 2400 0 0 {name=p106 lab=OK_OUT}
-C {devices/lab_pin.sym} 2120 2430 0 0 {name=p107 lab=VSS}
-C {devices/lab_pin.sym} 2120 2400 0 0 {name=p108 lab=VSS}
+C {devices/lab_pin.sym} 2120 2370 0 0 {name=p129 lab=OK_B}
+C {devices/lab_pin.sym} 2080 2400 0 0 {name=p130 lab=OK_OUT}
+C {devices/lab_pin.sym} 2120 2430 0 0 {name=p131 lab=VSS}
+C {devices/lab_pin.sym} 2120 2400 0 0 {name=p132 lab=VSS}
 T {minimum thick device} 2140 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2400 0 0 {name=M24 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 2370 0 0 {name=p109 lab=VDD}
-C {devices/lab_pin.sym} 2380 2400 0 0 {name=p110 lab=OK_B}
-C {devices/lab_pin.sym} 2420 2430 0 0 {name=p111 lab=VL_OK}
-C {devices/lab_pin.sym} 2420 2400 0 0 {name=p112 lab=VDD}
+C {devices/lab_pin.sym} 2420 2370 0 0 {name=p133 lab=VDD}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=p134 lab=OK_B}
+C {devices/lab_pin.sym} 2420 2430 0 0 {name=p135 lab=VL_OK}
+C {devices/lab_pin.sym} 2420 2400 0 0 {name=p136 lab=VDD}
 T {minimum thick device} 2440 2430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2700 2400 0 0 {name=M25 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2720 2370 0 0 {name=p113 lab=VL_OK}
-C {devices/lab_pin.sym} 2680 2400 0 0 {name=p114 lab=OK_B}
-C {devices/lab_pin.sym} 2720 2430 0 0 {name=p115 lab=VSS}
-C {devices/lab_pin.sym} 2720 2400 0 0 {name=p116 lab=VSS}
+C {devices/lab_pin.sym} 2720 2370 0 0 {name=p137 lab=VL_OK}
+C {devices/lab_pin.sym} 2680 2400 0 0 {name=p138 lab=OK_B}
+C {devices/lab_pin.sym} 2720 2430 0 0 {name=p139 lab=VSS}
+C {devices/lab_pin.sym} 2720 2400 0 0 {name=p140 lab=VSS}
 T {minimum thick device} 2740 2430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3000 2400 0 0 {name=M32 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 2370 0 0 {name=p241 lab=OK_OUT}
+C {devices/lab_pin.sym} 2980 2400 0 0 {name=p242 lab=PD_B}
+C {devices/lab_pin.sym} 3020 2430 0 0 {name=p243 lab=OK_DRAIN}
+C {devices/lab_pin.sym} 3020 2400 0 0 {name=p244 lab=VSS}
+T {opens in power-down, because m21 would otherwise draw m16's current backwards through m17} 3040 2430 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 2640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2800 0 0 {name=CW117 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 0 2770 0 0 {name=p117 lab=NG}
-C {devices/lab_pin.sym} 0 2830 0 0 {name=p118 lab=VSS}
-C {devices/capa.sym} 300 2800 0 0 {name=CW119 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 300 2770 0 0 {name=p119 lab=FB}
-C {devices/lab_pin.sym} 300 2830 0 0 {name=p120 lab=VSS}
-C {devices/capa.sym} 600 2800 0 0 {name=CW121 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 600 2770 0 0 {name=p121 lab=MIRROR}
-C {devices/lab_pin.sym} 600 2830 0 0 {name=p122 lab=VSS}
-C {devices/capa.sym} 900 2800 0 0 {name=CW123 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 900 2770 0 0 {name=p123 lab=PD_B}
-C {devices/lab_pin.sym} 900 2830 0 0 {name=p124 lab=VSS}
-C {devices/capa.sym} 1200 2800 0 0 {name=CW125 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 1200 2770 0 0 {name=p125 lab=TAP_OK}
-C {devices/lab_pin.sym} 1200 2830 0 0 {name=p126 lab=VSS}
-C {devices/capa.sym} 1500 2800 0 0 {name=CW127 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 1500 2770 0 0 {name=p127 lab=OK_OUT}
-C {devices/lab_pin.sym} 1500 2830 0 0 {name=p128 lab=VSS}
-C {devices/capa.sym} 1800 2800 0 0 {name=CW129 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 1800 2770 0 0 {name=p129 lab=OK_B}
-C {devices/lab_pin.sym} 1800 2830 0 0 {name=p130 lab=VSS}
-C {devices/capa.sym} 2100 2800 0 0 {name=CW131 m=1 value=2f device="estimated wire"}
-C {devices/lab_pin.sym} 2100 2770 0 0 {name=p131 lab=VL_OK}
-C {devices/lab_pin.sym} 2100 2830 0 0 {name=p132 lab=VSS}
+C {devices/capa.sym} 0 2800 0 0 {name=CW141 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 0 2770 0 0 {name=p141 lab=NG}
+C {devices/lab_pin.sym} 0 2830 0 0 {name=p142 lab=VSS}
+C {devices/capa.sym} 300 2800 0 0 {name=CW143 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 300 2770 0 0 {name=p143 lab=FB}
+C {devices/lab_pin.sym} 300 2830 0 0 {name=p144 lab=VSS}
+C {devices/capa.sym} 600 2800 0 0 {name=CW145 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 600 2770 0 0 {name=p145 lab=MIRROR}
+C {devices/lab_pin.sym} 600 2830 0 0 {name=p146 lab=VSS}
+C {devices/capa.sym} 900 2800 0 0 {name=CW147 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 900 2770 0 0 {name=p147 lab=PD_B}
+C {devices/lab_pin.sym} 900 2830 0 0 {name=p148 lab=VSS}
+C {devices/capa.sym} 1200 2800 0 0 {name=CW149 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1200 2770 0 0 {name=p149 lab=TAP_OK}
+C {devices/lab_pin.sym} 1200 2830 0 0 {name=p150 lab=VSS}
+C {devices/capa.sym} 1500 2800 0 0 {name=CW151 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1500 2770 0 0 {name=p151 lab=OK_OUT}
+C {devices/lab_pin.sym} 1500 2830 0 0 {name=p152 lab=VSS}
+C {devices/capa.sym} 1800 2800 0 0 {name=CW153 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 1800 2770 0 0 {name=p153 lab=OK_B}
+C {devices/lab_pin.sym} 1800 2830 0 0 {name=p154 lab=VSS}
+C {devices/capa.sym} 2100 2800 0 0 {name=CW155 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 2100 2770 0 0 {name=p155 lab=VL_OK}
+C {devices/lab_pin.sym} 2100 2830 0 0 {name=p156 lab=VSS}
+C {devices/capa.sym} 2400 2800 0 0 {name=CW157 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 2400 2770 0 0 {name=p157 lab=BIAS_OK_B}
+C {devices/lab_pin.sym} 2400 2830 0 0 {name=p158 lab=VSS}
+C {devices/capa.sym} 2700 2800 0 0 {name=CW159 m=1 value=2f device="estimated wire"}
+C {devices/lab_pin.sym} 2700 2770 0 0 {name=p159 lab=FLOOR_OFF}
+C {devices/lab_pin.sym} 2700 2830 0 0 {name=p160 lab=VSS}
 T {estimated wire loads} 0 3040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3200 0 0 {name=CW133 m=1 value=20f device="estimated wire"}
-C {devices/lab_pin.sym} 0 3170 0 0 {name=p133 lab=VL}
-C {devices/lab_pin.sym} 0 3230 0 0 {name=p134 lab=VSS}
+C {devices/capa.sym} 0 3200 0 0 {name=CW161 m=1 value=20f device="estimated wire"}
+C {devices/lab_pin.sym} 0 3170 0 0 {name=p161 lab=VL}
+C {devices/lab_pin.sym} 0 3230 0 0 {name=p162 lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 0 80 0 {}
-L 4 80 0 80 160 {}
-L 4 80 160 -80 160 {}
-L 4 -80 160 -80 0 {}
+L 4 80 0 80 180 {}
+L 4 80 180 -80 180 {}
+L 4 -80 180 -80 0 {}
 L 7 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=VDD dir=inout}
 T {VDD} -75 14 0 0 0.2 0.2 {}
@@ -27,10 +27,13 @@ L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=PD dir=in}
 T {PD} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=VL dir=inout}
-T {VL} -75 114 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=BIAS_OK dir=in}
+T {BIAS_OK} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
-B 5 -102.5 137.5 -97.5 142.5 {name=VL_OK dir=out}
-T {VL_OK} -75 134 0 0 0.2 0.2 {}
-T {@symname} -40 165 0 0 0.3 0.3 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=VL dir=inout}
+T {VL} -75 134 0 0 0.2 0.2 {}
+L 7 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VL_OK dir=out}
+T {VL_OK} -75 154 0 0 0.2 0.2 {}
+T {@symname} -40 185 0 0 0.3 0.3 {}
 T {@name} -80 -20 0 0 0.2 0.2 {}
