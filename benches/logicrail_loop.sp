@@ -21,10 +21,10 @@ xea2 EA2 EA2 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=3
 xea3 EA3 EA3 VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * loads: the divider alone, then 2, 10 and 30 uA
-xrail0 VDD VSS VREF IBN0 PD VL0 OK0_VL FB0 AMP0 logicrail_loop
-xrail1 VDD VSS VREF IBN1 PD VL1 OK1_VL FB1 AMP1 logicrail_loop
-xrail2 VDD VSS VREF IBN2 PD VL2 OK2_VL FB2 AMP2 logicrail_loop
-xrail3 VDD VSS VREF IBN3 PD VL3 OK3_VL FB3 AMP3 logicrail_loop
+xrail0 VDD VSS VREF IBN0 PD OK0 VL0 OK0_VL FB0 AMP0 logicrail_loop
+xrail1 VDD VSS VREF IBN1 PD OK1 VL1 OK1_VL FB1 AMP1 logicrail_loop
+xrail2 VDD VSS VREF IBN2 PD OK2 VL2 OK2_VL FB2 AMP2 logicrail_loop
+xrail3 VDD VSS VREF IBN3 PD OK3 VL3 OK3_VL FB3 AMP3 logicrail_loop
 iload1 VL1 VSS 2u
 iload2 VL2 VSS 10u
 iload3 VL3 VSS 30u
@@ -53,7 +53,9 @@ foreach k 0 1 2 3
   meas ac phase_at find phase at=crossover
   let margin = 180 + phase_at
   let crossover_khz = crossover / 1e3
-  echo "load$k gain_db = $&dc_db fc_khz = $&crossover_khz pm_deg = $&margin"
+  echo "gain_db_load$k = $&dc_db"
+  echo "fc_khz_load$k = $&crossover_khz"
+  echo "pm_deg_load$k = $&margin"
 end
 .endc
 .end
