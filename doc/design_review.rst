@@ -418,10 +418,13 @@ pending (``logic-rail``, ``notes/logic-rail-regulated-review.md``).
        227 nA from VL through the follower), against 200 nA, and VL sags
        from 1.355 to 1.307 V within 2 us.
      - serious
-     - Not adopted. CLK stopped by PD in the VDD domain, in a thick-oxide
-       gate, before anything that it drives; ipd rerun with the clock
-       running.
-     - the reviewer's runs
+     - Not adopted at review. In the third attempt (block level, not in
+       the macro) CLK is stopped by PD, BIAS_OK and VL_OK in a thick-oxide
+       gate on VDD before its shifter. With the clock running in PD the
+       rail, shifters and ctrl draw 0.50 nA at tt, 0.36 nA at ss_cold and
+       3.77 nA at ff_hot from VDD and VREF, and CLK_L stays still.
+     - the reviewer's runs; ``logic_rail_ipd`` at three corners (runs
+       of ``benches/logic_rail.toml`` on commit b788db9, schematic)
    * - L2
      - The rail oscillates: 3.33 MHz at tt with 0.96 V on the pass gate and
        65 mV on VL, 4.2 MHz at ff_hot; loop phase margin 3 to -28 degrees at
@@ -429,34 +432,51 @@ pending (``logic-rail``, ``notes/logic-rail-regulated-review.md``).
        high-impedance output at the pass gate is a second pole and the
        10 pF does not dominate.
      - serious
-     - Not adopted. Miller capacitance from the pass gate to VL, or a
-       buffer on the gate, and a loop row for the rail (at least 45 degrees
-       from the divider's 0.5 uA to the clocking peak, at every corner).
-     - the reviewer's runs
+     - Not adopted at review. In the third attempt a MIM capacitor with a
+       nulling resistor from the pass gate to VL gives 68.7 to 90.0 degrees
+       at tt, 74.0 to 92.1 at ss_cold and 64.7 to 87.8 at ff_hot from the
+       divider alone to 30 uA (crossover 388 to 671 kHz), and VL stays
+       within 1.367 to 1.413 V while ctrl clocks on it at every corner.
+     - the reviewer's runs; ``logicrail_loop`` and ``logic_rail_block`` at
+       three corners (runs of ``benches/logic_rail.toml`` on commit
+       b788db9, schematic)
    * - L3
      - The up-shifter's thick-oxide pull-down drain is kicked to -0.45 to
        -0.50 V by its own gate's falling edge, and drives the gate of a
        1.8 V output inverter on VDD: 2.28, 2.07 and 2.48 V gate to source
        at tt, ss_cold and ff_hot.
      - serious
-     - Not adopted. The up-shifter's first output inverter of g5v0d10v5
-       devices; the stress bench to cover every node of the shifters.
-     - the reviewer's runs
+     - Not adopted at review. In the third attempt every device of the
+       shifters and the clock gate is thick oxide, and the block bench
+       checks every 1.8 V device of the rail (9) and of ctrl on VL (412)
+       through power-up, wake, PG, PD entry and both supply ramps: at most
+       1.833 V at tt, 1.782 V at ss_cold and 1.766 V at ff_hot.
+     - the reviewer's runs; ``logic_rail_block`` at three corners (runs
+       of ``benches/logic_rail.toml`` on commit b788db9, schematic)
    * - L4
      - In PD at ss_cold the follower holds VL at 1.174 V (1.249 V even at
        1 pA), below the proposal's own 1.28 V floor, which it applied to PD
        too; the state was still held.
      - moderate
-     - Not adopted. A PD floor that a bench shows to hold state, and VL at
-       1.28 V or more before the first clock after the reset's release.
-     - the reviewer's runs
+     - Not adopted at review. In the third attempt a switch holds VL at
+       VREF (1.200 V at every corner) in PD and until BIAS_OK, ctrl's state
+       held on it, and a comparator holds ctrl's clock and reset until VL
+       passes 1.30 V: VL is 1.368 to 1.386 V at the first clock after the
+       reset's release. VL sags to 0.80 V at ss_cold after BIAS_OK while
+       ctrl is held in reset.
+     - the reviewer's runs; ``logic_rail_block`` and ``logic_rail_ipd`` at
+       three corners (runs of ``benches/logic_rail.toml`` on commit
+       b788db9, schematic)
    * - L5
      - The VDD-domain inverter of the CLK down-shifter overshoots to
        1.988 V at ff_hot with 0.5 ns clock edges through 50 ohm.
      - minor
-     - Not adopted. The inverter of thick-oxide devices, which the L1 fix
-       gives.
-     - the reviewer's runs
+     - Not adopted at review. In the third attempt the clock gate has no
+       1.8 V device, so the overshoot reaches no thin oxide; the block
+       bench drives CLK with 1 ns edges through 1 kohm, not the review's
+       0.5 ns through 50 ohm.
+     - the reviewer's runs; ``logic_rail_block`` at three corners (runs
+       of ``benches/logic_rail.toml`` on commit b788db9, schematic)
 
 The reviewer also reported, without a finding: in the run with the clocked
 stand-in VL stayed within 1.385 to 1.440 V at tt, 1.419 to 1.428 V at
@@ -468,6 +488,13 @@ and with less cell leakage than that VL would rise towards VDD; VDD drew
 with a real bias cell, the supply ramp, PD entry and ramp-down, the kit
 cells' own kicks on VL, the drivers taking CK_RUN at VL level, the flow at
 the new library corners, mismatch and the simulation cost.
+
+A third attempt took the fixes in the table and was run at block level
+only, with ctrl's kit netlist on VL, the next stages of RUN and HOLD and the
+bias cell, at the three corners. It meets every case above there, and
+ctrl's edges (RUN, HOLD, CK_RUN and READY) match the RTL (the note "Logic
+rail, third attempt at block level"). It is not in the macro, so the
+overstress row stays pending (``logic-rail``).
 
 Earlier project reviews
 -----------------------
