@@ -199,15 +199,25 @@ def reference_at_run(time, vdd, run, release, top, fb, refss):
 def wake_figures(vectors):
     time, vout, level, release, figures = steady(vectors)
     after = time >= release
-    run_at, refss_short = reference_at_run(time, vector(vectors, "vdd"), vector(vectors, "xdut.run"), release,
+    vdd = vector(vectors, "vdd")
+    vreg = vector(vectors, "xdut.vreg")
+    run_at, refss_short = reference_at_run(time, vdd, vector(vectors, "xdut.run"), release,
                                            vector(vectors, "xdut.top"), vector(vectors, "xdut.fb"),
                                            vector(vectors, "xdut.refss"))
+
+    # the hold loop aims VREG at VDD/2, the pump's own level with VOUT tied to VDD
+    vreg_run = float(np.interp(run_at, time, vreg))
+    vreg_aim = 0.5 * float(np.interp(run_at, time, vdd))
     figures.update(wake_us=figures["wake_end_us"] - release * 1e6,
                    vout_peak_v=float(vout[after].max()),
-                   vreg_min_v=float(vector(vectors, "xdut.vreg")[after].min()),
+                   vreg_min_v=float(vreg[after].min()),
                    vout_v=level,
                    run_us=1e6 * (run_at - release),
-                   refss_short_mv=1e3 * refss_short)
+                   refss_short_mv=1e3 * refss_short,
+                   vreg_run_v=vreg_run,
+                   vreg_aim_v=vreg_aim,
+                   vreg_run_error_mv=1e3 * (vreg_run - vreg_aim),
+                   ng_run_v=float(np.interp(run_at, time, vector(vectors, "xdut.ng"))))
     return figures
 
 

@@ -28,7 +28,7 @@ def macro_vectors(vout, ready_at=4e-6, run_edges=((3.5e-6, None),), pd_release=1
             "xdut.bias_ok": bias_ok, "clk": clock,
             "xdut.vreg": 0.5 * vout, "i(vsupply)": np.full_like(TIME, -30e-6),
             "i(vreference)": np.full_like(TIME, -0.5e-6), "xdut.top": top, "xdut.fb": RATIO * top,
-            "xdut.refss": RATIO * top}
+            "xdut.refss": RATIO * top, "xdut.ng": np.where(TIME < run_edges[0][0], 0.4, 0.6)}
 
 
 def settling(final=2.5, tau=0.5e-6, start=3.5e-6, peak=0.0):
@@ -108,6 +108,22 @@ def test_reference_at_run_reads_the_tap_level_less_refss_both_ways():
     assert figures["refss_short_mv"] == pytest.approx(20.0, abs=0.5)
     vectors["xdut.refss"] = vectors["xdut.fb"] + 0.02 * np.where(TIME < 3.6e-6, 1.0, -1.0)
     assert wake_figures(vectors)["refss_short_mv"] == pytest.approx(-20.0, abs=0.5)
+
+
+def test_wake_figures_read_vreg_and_ng_at_run_against_half_the_supply():
+    vectors = macro_vectors(settling(), run_edges=((3.5e-6, None),))
+    # VREG 1.0 V until just after RUN, then 0.8 V; NG 0.4 V until RUN, then 0.6 V
+    vectors["xdut.vreg"] = np.where(TIME < 3.6e-6, 1.0, 0.8)
+    figures = wake_figures(vectors)
+    assert figures["vreg_run_v"] == pytest.approx(1.0)
+    assert figures["vreg_aim_v"] == pytest.approx(0.5 * VDD)
+    assert figures["vreg_run_error_mv"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["ng_run_v"] == pytest.approx(0.5, abs=0.1)
+    vectors["xdut.vreg"] = np.where(TIME < 3.6e-6, 0.8, 1.0)
+    assert wake_figures(vectors)["vreg_run_error_mv"] == pytest.approx(-100.0, abs=1e-6)
+    del vectors["xdut.ng"]
+    with pytest.raises(BenchError):
+        wake_figures(vectors)
 
 
 def test_reference_at_run_scales_the_tap_with_top():
