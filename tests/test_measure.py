@@ -3,7 +3,8 @@ import pytest
 
 from conftest import write_raw
 from measure import (LOAD_STEP, WINDOW, core_rout, count_errors, crossings, ipd, iq, load, main, mean, peak_to_peak,
-                     reference_at_run, regulate, ripple, run_falls, wake, wake_clocks, wake_figures, window)
+                     pump_start, reference_at_run, regulate, ripple, run_falls, wake, wake_clocks, wake_figures,
+                     window)
 from spicerun import BenchError, read_raw
 
 STEP = 1e-9
@@ -124,6 +125,30 @@ def test_wake_figures_read_vreg_and_ng_at_run_against_half_the_supply():
     del vectors["xdut.ng"]
     with pytest.raises(BenchError):
         wake_figures(vectors)
+
+
+def test_pump_start_is_the_fourth_clock_rise_before_run():
+    # clock rises at 0.5 us + k x 100 ns; RUN at 3.5 us follows the rise at 3.5 us by a few ns
+    clock = np.where((TIME >= 0.5e-6) & (((TIME - 0.5e-6) / 100e-9) % 1.0 < 0.5), VDD, 0.0)
+    vdd = np.full_like(TIME, VDD)
+    assert pump_start(TIME, clock, vdd, 3.503e-6) == pytest.approx(3.2e-6, abs=2 * STEP)
+    assert pump_start(TIME, clock, vdd, 3.403e-6) == pytest.approx(3.1e-6, abs=2 * STEP)
+    with pytest.raises(BenchError):
+        pump_start(TIME, clock, vdd, 0.75e-6)
+
+
+def test_wake_figures_read_the_hold_loop_before_the_pump_starts():
+    vectors = macro_vectors(settling(), run_edges=((3.503e-6, None),))
+    # VREG at 0.95 V until the pump's first edge at 3.2 us, then swinging around 1.2 V
+    vectors["xdut.vreg"] = np.where(TIME < 3.201e-6, 0.95, 1.2)
+    vectors["xdut.ng"] = np.where(TIME < 3.201e-6, 1.1, 0.7)
+    figures = wake_figures(vectors)
+    assert figures["vreg_pump_error_mv"] == pytest.approx(50.0, abs=1e-6)
+    assert figures["ng_pump_v"] == pytest.approx(1.1)
+    assert figures["pump_us"] == pytest.approx(2.2, abs=2e-3)
+    assert figures["vreg_run_error_mv"] == pytest.approx(300.0, abs=1e-6)
+    vectors["xdut.vreg"] = np.where(TIME < 3.201e-6, 0.85, 1.2)
+    assert wake_figures(vectors)["vreg_pump_error_mv"] == pytest.approx(-50.0, abs=1e-6)
 
 
 def test_reference_at_run_scales_the_tap_with_top():
