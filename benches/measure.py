@@ -17,10 +17,6 @@ PD_GUARD = 20e-9
 # more when BIAS_OK meets a clock edge inside the first flop's recovery time
 WAKE_CLOCKS = (18, 19)
 
-# the pump's clock starts on the fourth clock rise before RUN, counting the rise that raises RUN
-PUMP_LEAD_CLOCKS = 4
-PUMP_GUARD = 10e-9
-
 # steady-state windows (s), after the wake has ended at every corner
 WINDOW = (11.5e-6, 13.5e-6)
 PD_WINDOW = (10e-6, 12e-6)
@@ -200,43 +196,18 @@ def reference_at_run(time, vdd, run, release, top, fb, refss):
     return at, ratio * float(np.interp(at, time, top)) - float(np.interp(at, time, refss))
 
 
-def pump_start(time, clock, vdd, run_at):
-    """The clock rise on which the pump starts ahead of RUN."""
-    rises = crossings(time, clock - 0.5 * vdd, 0.0, rising=True)
-    rises = rises[rises < run_at]
-    if rises.size < PUMP_LEAD_CLOCKS:
-        raise BenchError(f"fewer than {PUMP_LEAD_CLOCKS} clock rises before RUN")
-    return float(rises[-PUMP_LEAD_CLOCKS])
-
-
 def wake_figures(vectors):
     time, vout, level, release, figures = steady(vectors)
     after = time >= release
-    vdd = vector(vectors, "vdd")
-    vreg = vector(vectors, "xdut.vreg")
-    run_at, refss_short = reference_at_run(time, vdd, vector(vectors, "xdut.run"), release,
+    run_at, refss_short = reference_at_run(time, vector(vectors, "vdd"), vector(vectors, "xdut.run"), release,
                                            vector(vectors, "xdut.top"), vector(vectors, "xdut.fb"),
                                            vector(vectors, "xdut.refss"))
-
-    # the hold loop aims VREG at VDD/2, the pump's own level with VOUT tied to VDD; it is read at RUN and
-    # just before the pump's first edge, because the pump's first clocks swing VREG by a few hundred mV
-    vreg_run = float(np.interp(run_at, time, vreg))
-    vreg_aim = 0.5 * float(np.interp(run_at, time, vdd))
-    pump_at = pump_start(time, vector(vectors, "clk"), vdd, run_at) - PUMP_GUARD
-    ng = vector(vectors, "xdut.ng")
     figures.update(wake_us=figures["wake_end_us"] - release * 1e6,
                    vout_peak_v=float(vout[after].max()),
-                   vreg_min_v=float(vreg[after].min()),
+                   vreg_min_v=float(vector(vectors, "xdut.vreg")[after].min()),
                    vout_v=level,
                    run_us=1e6 * (run_at - release),
-                   refss_short_mv=1e3 * refss_short,
-                   vreg_run_v=vreg_run,
-                   vreg_aim_v=vreg_aim,
-                   vreg_run_error_mv=1e3 * (vreg_run - vreg_aim),
-                   ng_run_v=float(np.interp(run_at, time, ng)),
-                   vreg_pump_error_mv=1e3 * (float(np.interp(pump_at, time, vreg)) - vreg_aim),
-                   ng_pump_v=float(np.interp(pump_at, time, ng)),
-                   pump_us=1e6 * (pump_at + PUMP_GUARD - release))
+                   refss_short_mv=1e3 * refss_short)
     return figures
 
 

@@ -70,7 +70,7 @@ write run.raw {vectors}
 # vectors of the steady-state benches and the trim bench's code runs, so that one run serves them all
 MACRO_VECTORS = (["v(vdd)", "v(pd)", "v(clk)", "v(vout)", "v(ready)", "v(xdut.run)", "v(xdut.bias_ok)",
                   "v(xdut.vreg)", "i(vsupply)", "i(vreference)", "v(xdut.top)", "v(xdut.fb)",
-                  "v(xdut.refss)", "v(xdut.ng)"]
+                  "v(xdut.refss)"]
                  + [f"v(xdut.xdivider.t{code})" for code in range(16)])
 
 # a bench that finds its run started by another polls for it this many times, a second apart

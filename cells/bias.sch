@@ -95,83 +95,55 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 760 0 0 {name=M9 W=1.5 L=4 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 730 0 0 {name=p301 lab=VDD}
-C {devices/lab_pin.sym} -20 760 0 0 {name=p302 lab=GATE_P}
-C {devices/lab_pin.sym} 20 790 0 0 {name=p303 lab=CHECK_MID}
-C {devices/lab_pin.sym} 20 760 0 0 {name=p304 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=M21 W=1.5 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {devices/lab_pin.sym} 20 730 0 0 {name=p38 lab=VDD}
+C {devices/lab_pin.sym} -20 760 0 0 {name=p39 lab=GATE_P}
+C {devices/lab_pin.sym} 20 790 0 0 {name=p40 lab=CHECK}
+C {devices/lab_pin.sym} 20 760 0 0 {name=p41 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 960 0 0 {name=M10 W=2 L=4 nf=1 mult=5 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 870 0 0 {name=p305 lab=CHECK_MID}
-C {devices/lab_pin.sym} -20 900 0 0 {name=p306 lab=GATE_P}
-C {devices/lab_pin.sym} 20 930 0 0 {name=p307 lab=NOK_EA}
-C {devices/lab_pin.sym} 20 900 0 0 {name=p308 lab=VDD}
-T {m9 and m21 are two copies of m2 in series, so the reference follows the core at about half its branch current} 40 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1060 0 0 {name=M10 W=1 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1030 0 0 {name=p309 lab=NOK_EA}
-C {devices/lab_pin.sym} -20 1060 0 0 {name=p310 lab=IBN_EA}
-C {devices/lab_pin.sym} 20 1090 0 0 {name=p311 lab=CHECK_R}
-C {devices/lab_pin.sym} 20 1060 0 0 {name=p312 lab=VSS}
-T {the ea diode at 1/8 width on ibn_ea, so it wins once the delivered current passes about 80 percent of its final value (78 to 85 across corners)} 40 1090 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1260 0 0 {name=R2 W=0.35 L=1260 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=p313 lab=CHECK_R}
-C {devices/lab_pin.sym} 0 1290 0 0 {name=p314 lab=VSS}
-C {devices/lab_pin.sym} -20 1260 0 0 {name=p315 lab=VSS}
-T {the ea resistor at 1/8 (3600 squares), so the replica keeps the diode degeneration at every corner} 40 1290 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 930 0 0 {name=p42 lab=CHECK}
+C {devices/lab_pin.sym} -20 960 0 0 {name=p43 lab=GATE_N}
+C {devices/lab_pin.sym} 20 990 0 0 {name=p44 lab=CHECK_R}
+C {devices/lab_pin.sym} 20 960 0 0 {name=p45 lab=VSS}
+T {replica of m4 with k = 5, so check rises near 80 percent of the final current} 40 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1160 0 0 {name=R2 W=1 L=1300 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1130 0 0 {name=p46 lab=CHECK_R}
+C {devices/lab_pin.sym} 0 1190 0 0 {name=p47 lab=VSS}
+C {devices/lab_pin.sym} -20 1160 0 0 {name=p48 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 760 0 0 {name=M11 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 730 0 0 {name=p316 lab=VDD}
-C {devices/lab_pin.sym} 380 760 0 0 {name=p317 lab=NOK_EA}
-C {devices/lab_pin.sym} 420 790 0 0 {name=p318 lab=OK_EA}
-C {devices/lab_pin.sym} 420 760 0 0 {name=p319 lab=VDD}
+C {devices/lab_pin.sym} 420 730 0 0 {name=p49 lab=VDD}
+C {devices/lab_pin.sym} 380 760 0 0 {name=p50 lab=CHECK}
+C {devices/lab_pin.sym} 420 790 0 0 {name=p51 lab=CHECK_B}
+C {devices/lab_pin.sym} 420 760 0 0 {name=p52 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=M12 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 420 930 0 0 {name=p320 lab=OK_EA}
-C {devices/lab_pin.sym} 380 960 0 0 {name=p321 lab=NOK_EA}
-C {devices/lab_pin.sym} 420 990 0 0 {name=p322 lab=VSS}
-C {devices/lab_pin.sym} 420 960 0 0 {name=p323 lab=VSS}
-T {long l limits the crowbar current while nok_ea crosses slowly} 440 990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 420 930 0 0 {name=p53 lab=CHECK_B}
+C {devices/lab_pin.sym} 380 960 0 0 {name=p54 lab=CHECK}
+C {devices/lab_pin.sym} 420 990 0 0 {name=p55 lab=VSS}
+C {devices/lab_pin.sym} 420 960 0 0 {name=p56 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 760 0 0 {name=M13 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 730 0 0 {name=p324 lab=VDD}
-C {devices/lab_pin.sym} 680 760 0 0 {name=p325 lab=OK_EA}
-C {devices/lab_pin.sym} 720 790 0 0 {name=p326 lab=BIAS_OK_B}
-C {devices/lab_pin.sym} 720 760 0 0 {name=p327 lab=VDD}
+C {devices/lab_pin.sym} 720 730 0 0 {name=p57 lab=VDD}
+C {devices/lab_pin.sym} 680 760 0 0 {name=p58 lab=CHECK_B}
+C {devices/lab_pin.sym} 720 790 0 0 {name=p59 lab=BIAS_OK}
+C {devices/lab_pin.sym} 720 760 0 0 {name=p60 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 700 960 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 930 0 0 {name=p328 lab=BIAS_OK_B}
-C {devices/lab_pin.sym} 680 960 0 0 {name=p329 lab=OK_EA}
-C {devices/lab_pin.sym} 720 990 0 0 {name=p330 lab=VSS}
-C {devices/lab_pin.sym} 720 960 0 0 {name=p331 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 760 0 0 {name=M22 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 730 0 0 {name=p332 lab=VDD}
-C {devices/lab_pin.sym} 980 760 0 0 {name=p333 lab=BIAS_OK_B}
-C {devices/lab_pin.sym} 1020 790 0 0 {name=p334 lab=BIAS_OK}
-C {devices/lab_pin.sym} 1020 760 0 0 {name=p335 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 960 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 930 0 0 {name=p336 lab=BIAS_OK}
-C {devices/lab_pin.sym} 980 960 0 0 {name=p337 lab=BIAS_OK_B}
-C {devices/lab_pin.sym} 1020 990 0 0 {name=p338 lab=VSS}
-C {devices/lab_pin.sym} 1020 960 0 0 {name=p339 lab=VSS}
-T {minimum inverters, as bias_ok drives a single logic input} 740 990 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 720 930 0 0 {name=p61 lab=BIAS_OK}
+C {devices/lab_pin.sym} 680 960 0 0 {name=p62 lab=CHECK_B}
+C {devices/lab_pin.sym} 720 990 0 0 {name=p63 lab=VSS}
+C {devices/lab_pin.sym} 720 960 0 0 {name=p64 lab=VSS}
 T {power down} 1200 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 760 0 0 {name=M15 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,12 +185,11 @@ C {devices/lab_pin.sym} 2120 730 0 0 {name=p81 lab=START}
 C {devices/lab_pin.sym} 2080 760 0 0 {name=p82 lab=PD}
 C {devices/lab_pin.sym} 2120 790 0 0 {name=p83 lab=VSS}
 C {devices/lab_pin.sym} 2120 760 0 0 {name=p84 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 760 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2400 760 0 0 {name=M20 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2420 730 0 0 {name=p340 lab=VDD}
-C {devices/lab_pin.sym} 2380 760 0 0 {name=p341 lab=PD_B}
-C {devices/lab_pin.sym} 2420 790 0 0 {name=p342 lab=NOK_EA}
-C {devices/lab_pin.sym} 2420 760 0 0 {name=p343 lab=VDD}
-T {holds nok_ea high in power down, so bias_ok starts low at pd release} 2440 790 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 730 0 0 {name=p85 lab=CHECK}
+C {devices/lab_pin.sym} 2380 760 0 0 {name=p86 lab=PD}
+C {devices/lab_pin.sym} 2420 790 0 0 {name=p87 lab=VSS}
+C {devices/lab_pin.sym} 2420 760 0 0 {name=p88 lab=VSS}

@@ -3,8 +3,7 @@ import pytest
 
 from conftest import write_raw
 from measure import (LOAD_STEP, WINDOW, core_rout, count_errors, crossings, ipd, iq, load, main, mean, peak_to_peak,
-                     pump_start, reference_at_run, regulate, ripple, run_falls, wake, wake_clocks, wake_figures,
-                     window)
+                     reference_at_run, regulate, ripple, run_falls, wake, wake_clocks, wake_figures, window)
 from spicerun import BenchError, read_raw
 
 STEP = 1e-9
@@ -29,7 +28,7 @@ def macro_vectors(vout, ready_at=4e-6, run_edges=((3.5e-6, None),), pd_release=1
             "xdut.bias_ok": bias_ok, "clk": clock,
             "xdut.vreg": 0.5 * vout, "i(vsupply)": np.full_like(TIME, -30e-6),
             "i(vreference)": np.full_like(TIME, -0.5e-6), "xdut.top": top, "xdut.fb": RATIO * top,
-            "xdut.refss": RATIO * top, "xdut.ng": np.where(TIME < run_edges[0][0], 0.4, 0.6)}
+            "xdut.refss": RATIO * top}
 
 
 def settling(final=2.5, tau=0.5e-6, start=3.5e-6, peak=0.0):
@@ -109,46 +108,6 @@ def test_reference_at_run_reads_the_tap_level_less_refss_both_ways():
     assert figures["refss_short_mv"] == pytest.approx(20.0, abs=0.5)
     vectors["xdut.refss"] = vectors["xdut.fb"] + 0.02 * np.where(TIME < 3.6e-6, 1.0, -1.0)
     assert wake_figures(vectors)["refss_short_mv"] == pytest.approx(-20.0, abs=0.5)
-
-
-def test_wake_figures_read_vreg_and_ng_at_run_against_half_the_supply():
-    vectors = macro_vectors(settling(), run_edges=((3.5e-6, None),))
-    # VREG 1.0 V until just after RUN, then 0.8 V; NG 0.4 V until RUN, then 0.6 V
-    vectors["xdut.vreg"] = np.where(TIME < 3.6e-6, 1.0, 0.8)
-    figures = wake_figures(vectors)
-    assert figures["vreg_run_v"] == pytest.approx(1.0)
-    assert figures["vreg_aim_v"] == pytest.approx(0.5 * VDD)
-    assert figures["vreg_run_error_mv"] == pytest.approx(100.0, abs=1e-6)
-    assert figures["ng_run_v"] == pytest.approx(0.5, abs=0.1)
-    vectors["xdut.vreg"] = np.where(TIME < 3.6e-6, 0.8, 1.0)
-    assert wake_figures(vectors)["vreg_run_error_mv"] == pytest.approx(-100.0, abs=1e-6)
-    del vectors["xdut.ng"]
-    with pytest.raises(BenchError):
-        wake_figures(vectors)
-
-
-def test_pump_start_is_the_fourth_clock_rise_before_run():
-    # clock rises at 0.5 us + k x 100 ns; RUN at 3.5 us follows the rise at 3.5 us by a few ns
-    clock = np.where((TIME >= 0.5e-6) & (((TIME - 0.5e-6) / 100e-9) % 1.0 < 0.5), VDD, 0.0)
-    vdd = np.full_like(TIME, VDD)
-    assert pump_start(TIME, clock, vdd, 3.503e-6) == pytest.approx(3.2e-6, abs=2 * STEP)
-    assert pump_start(TIME, clock, vdd, 3.403e-6) == pytest.approx(3.1e-6, abs=2 * STEP)
-    with pytest.raises(BenchError):
-        pump_start(TIME, clock, vdd, 0.75e-6)
-
-
-def test_wake_figures_read_the_hold_loop_before_the_pump_starts():
-    vectors = macro_vectors(settling(), run_edges=((3.503e-6, None),))
-    # VREG at 0.95 V until the pump's first edge at 3.2 us, then swinging around 1.2 V
-    vectors["xdut.vreg"] = np.where(TIME < 3.201e-6, 0.95, 1.2)
-    vectors["xdut.ng"] = np.where(TIME < 3.201e-6, 1.1, 0.7)
-    figures = wake_figures(vectors)
-    assert figures["vreg_pump_error_mv"] == pytest.approx(50.0, abs=1e-6)
-    assert figures["ng_pump_v"] == pytest.approx(1.1)
-    assert figures["pump_us"] == pytest.approx(2.2, abs=2e-3)
-    assert figures["vreg_run_error_mv"] == pytest.approx(300.0, abs=1e-6)
-    vectors["xdut.vreg"] = np.where(TIME < 3.201e-6, 0.85, 1.2)
-    assert wake_figures(vectors)["vreg_pump_error_mv"] == pytest.approx(-50.0, abs=1e-6)
 
 
 def test_reference_at_run_scales_the_tap_with_top():
