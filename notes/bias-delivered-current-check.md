@@ -5,7 +5,7 @@ After PD release the core is up within a few hundred nanoseconds, but IBN_EA sti
 At ss_cold BIAS_OK rose 0.28 us after PD release while the ea's diode reached 80% of its final current only 1.46 us after it, so RUN came about 1.2 us before the hold loop could work.
 On a supply ramp with PD low at ff_hot, the leakage of the lvt check mirror held CHECK high, and BIAS_OK followed VDD from the start of the ramp with no current delivered.
 
-A check that watches IBN_EA itself was drawn and run at block level, and is described below; it is not in the product yet, because the macro's wake and mismatch runs with it were not made (see the last section), and the schematic in `cells/bias.sch` still has the first check.
+A check that watches IBN_EA itself was drawn and run at block level, and is described below; it is not in the product, and the schematic in `cells/bias.sch` still has the first check. Its macro runs, made later, are in the note "Bias: the delivered-current check in the macro".
 
 The candidate check watches IBN_EA itself.
 M10 with R2 is the ea's reference diode and its resistor at 1/8 scale (it sinks about 0.107 of that diode's current at every corner), and M9 and M21, two copies of M2 in series, set the threshold near 88% of the final current.
@@ -43,7 +43,7 @@ A core at about 0.055 uA a branch (res_high_po 0.5/2300, unit mirrors of 1/4, th
 Narrower core devices (1/4 in place of 2/4) to cut the load on GATE_N, with a stronger kick (M8 0.42/8), made it slower still (12.4 us at ss_cold).
 A lower budget needs either less current into the ea at ff_hot or a core that starts quickly at about a quarter of its present current, for example a kick that ends on the core current rather than on a fixed charge.
 
-## Not run yet, and why it is not adopted
+## Open before the macro runs
 
 The macro's wake bench was not completed with this bias (a run at ss_cold was stopped after 21 minutes while CI shared the machine), so VREG and NG at RUN with the later BIAS_OK are not known yet.
 With BIAS_OK about 2.4 us later at ss_cold, RUN is expected about 2.4 us later too, and the wake is expected near 7.3 us there against 10 us.
