@@ -288,11 +288,14 @@ one found while assembling, are below.
      - Open. Eight changes inside the amplifier that act only in HOLD did
        not settle it at ss_cold, where the amplifier is biased only about
        0.8 us before RUN (``notes/loop-hold-settling-attempts.md``). BIAS_OK
-       rises before the amplifier receives its current; a check on the
-       delivered current, run at block level, delays it by 1.4 to 2.4 us
-       and is the candidate, once it has been run in the macro
-       (``notes/bias-delivered-current-check.md``). The wake meets its rows
-       at every corner meanwhile.
+       rises before the amplifier receives its current. A check on the
+       delivered current, run in the macro, left VREG at RUN 193 mV above
+       its aim at tt, 44 mV below it at ss_cold and 18 mV above it at
+       ff_hot (wake bench, schematic, branch ``bias-check``), and it was not
+       adopted, because it moved the wake at ss_cold to 7.93 us and its
+       steady windows into the loop's tail (note "Bias: the
+       delivered-current check in the macro"). The wake meets its rows at
+       every corner meanwhile.
      - ``wake``; listed in ``signoff/pending`` (``hold-ringing``,
        ``bias-overshoot``)
    * - D3
