@@ -464,7 +464,7 @@ pending (``logic-rail``, ``notes/logic-rail-regulated-review.md``).
      - Not adopted at review. In the third attempt a switch holds VL at
        VREF (1.200 V at every corner) in PD and until BIAS_OK, ctrl's state
        held on it, and a comparator holds ctrl's clock and reset until VL
-       passes 1.30 V: VL is 1.368 to 1.386 V at the first clock after the
+       passes 1.30 V: VL is 1.363 to 1.386 V at the first clock after the
        reset's release. VL sags to 0.80 V at ss_cold after BIAS_OK while
        ctrl is held in reset.
      - the reviewer's runs; ``logic_rail_block`` and ``logic_rail_ipd`` at

@@ -36,7 +36,7 @@ The ipd bench holds PD high with the clock running.
 | loop crossover, 0 to 30 uA (kHz) | 452 to 519 | 388 to 431 | 561 to 671 | L2 |
 | VL while clocking, 5.5 to 9.53 us (V) | 1.376 to 1.411 | 1.367 to 1.406 | 1.376 to 1.413 | L2, L4 |
 | VL in PD (V) | 1.200 | 1.200 | 1.200 | L4 |
-| VL at the first clock after the reset's release (V) | 1.372 | 1.368 | 1.386 | L4 |
+| VL at the first clock after the reset's release, first wake and ramp (V) | 1.372, 1.371 | 1.368, 1.363 | 1.386, 1.384 | L4 |
 | ctrl's state in PD on the floor | held | held | held | L4 |
 | PD current of rail, shifters and ctrl, VDD and VREF, clock running (nA) | 0.50 | 0.36 | 3.77 | L1 |
 | largest terminal pair of a 1.8 V device of ctrl (V) | 1.833 | 1.782 | 1.766 | L3, L5 |
