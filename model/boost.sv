@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 `ifndef BOOST_PARAMS
-`define BOOST_PARAMS "params/tt.svh"
+`define BOOST_PARAMS "params/tt_table.svh"
 `endif
 
 module boost_model (
@@ -65,36 +65,91 @@ module boost_model (
       $error("boost_model:%s READY held low and VOUT not a number", complaint);
     end
 
-  // block equations
-  function automatic real beta(input logic [3:0] code);
-    return divider_ratio(code);
+  // parameters at the present supply and temperature, piecewise linear in each between the table's points
+  // and held beyond its ends
+  real value [0:NAMES-1];
+  real table_vdd = 0.0;
+  real table_temp_c = 0.0;
+  logic table_read = 1'b0;
+
+  function automatic real axis(input logic is_temp, input int index);
+    return is_temp ? table_temp(index) : table_supply(index);
   endfunction
 
-  function automatic real ea_offset(input real supply, input real temperature);
-    return EA_OFFSET_V + EA_OFFSET_PER_C * (temperature - CORNER_TEMP_C) + EA_OFFSET_PER_V * (supply - CORNER_VDD_V);
+  function automatic int lower_point(input logic is_temp, input int count, input real level);
+    int low = 0;
+    while (low < count - 2 && level > axis(is_temp, low + 1)) low++;
+    return low;
+  endfunction
+
+  function automatic real upper_weight(input logic is_temp, input int count, input int low, input real level);
+    real weight;
+    if (count < 2) return 0.0;
+    weight = (level - axis(is_temp, low)) / (axis(is_temp, low + 1) - axis(is_temp, low));
+    return weight < 0.0 ? 0.0 : (weight > 1.0 ? 1.0 : weight);
+  endfunction
+
+  function automatic real table_at(input int name, input real supply, input real temperature);
+    int t0, t1, v0, v1;
+    real wt, wv;
+    t0 = lower_point(1'b1, TEMP_POINTS, temperature);
+    t1 = TEMP_POINTS > 1 ? t0 + 1 : t0;
+    wt = upper_weight(1'b1, TEMP_POINTS, t0, temperature);
+    v0 = lower_point(1'b0, SUPPLY_POINTS, supply);
+    v1 = SUPPLY_POINTS > 1 ? v0 + 1 : v0;
+    wv = upper_weight(1'b0, SUPPLY_POINTS, v0, supply);
+    return (1.0 - wt) * ((1.0 - wv) * table_value(name, t0 * SUPPLY_POINTS + v0)
+                         + wv * table_value(name, t0 * SUPPLY_POINTS + v1))
+           + wt * ((1.0 - wv) * table_value(name, t1 * SUPPLY_POINTS + v0)
+                   + wv * table_value(name, t1 * SUPPLY_POINTS + v1));
+  endfunction
+
+  task automatic read_table(input real supply, input real temperature);
+    for (int name = 0; name < NAMES; name++) value[name] = table_at(name, supply, temperature);
+    table_vdd = supply;
+    table_temp_c = temperature;
+    table_read = 1'b1;
+  endtask
+
+  // block equations
+  function automatic real beta(input logic [3:0] code);
+    return value[RATIO + code];
+  endfunction
+
+  function automatic real switch_drop(input real vout);
+    real weight;
+    if (vout <= drop_level(0)) return value[DROP];
+    for (int index = 1; index < DROP_LEVELS; index++)
+      if (vout <= drop_level(index)) begin
+        weight = (vout - drop_level(index - 1)) / (drop_level(index) - drop_level(index - 1));
+        return value[DROP + index - 1] + weight * (value[DROP + index] - value[DROP + index - 1]);
+      end
+    return value[DROP + DROP_LEVELS - 1];
   endfunction
 
   function automatic real pump_rout(input real vreg);
     real rout;
-    rout = PUMP_ROUT_LOW_OHM + (PUMP_ROUT_HIGH_OHM - PUMP_ROUT_LOW_OHM)
+    rout = value[PUMP_ROUT_LOW_OHM] + (value[PUMP_ROUT_HIGH_OHM] - value[PUMP_ROUT_LOW_OHM])
            * (vreg - PUMP_VREG_LOW_V) / (PUMP_VREG_HIGH_V - PUMP_VREG_LOW_V);
-    return rout > PUMP_ROUT_FLOOR_OHM ? rout : PUMP_ROUT_FLOOR_OHM;
+    return rout > value[PUMP_ROUT_FLOOR_OHM] ? rout : value[PUMP_ROUT_FLOOR_OHM];
   endfunction
 
   function automatic real pass_current(input real output_current);
-    return 2.0 * output_current + PUMP_DRIVE_A;
+    return 2.0 * output_current + value[PUMP_DRIVE_A];
   endfunction
 
   function automatic real vreg_max(input real supply, input real output_current);
-    return supply - pass_current(output_current) * PASS_RON_OHM;
+    return supply - pass_current(output_current) * value[PASS_RON_OHM];
   endfunction
 
   function automatic real pass_gm(input real output_current);
-    return PASS_GM_S * (pass_current(output_current) / PASS_GM_CURRENT_A) ** PASS_GM_EXPONENT;
+    return value[PASS_GM_S]
+           * (pass_current(output_current) / value[PASS_GM_CURRENT_A]) ** value[PASS_GM_EXPONENT];
   endfunction
 
   function automatic real crossover_hz(input logic [3:0] code, input real output_current);
-    return 2.0 * beta(code) * EA_MID_GAIN * pass_gm(output_current) / (2.0 * PI * (CVREG_F + 4.0 * COUT_F));
+    return 2.0 * beta(code) * value[EA_MID_GAIN] * pass_gm(output_current)
+           / (2.0 * PI * (CVREG_F + 4.0 * value[COUT_F]));
   endfunction
 
   function automatic real pump_current_at(input real vreg_level, input real output_level);
@@ -106,14 +161,14 @@ module boost_model (
   // hold loop: from VDD towards its target, first order with a slew limit
   function automatic real hold_step(input real vreg_level, input real supply);
     real change;
-    change = (HOLD_VREG_RATIO * supply - vreg_level) * (1.0 - $exp(-STEP_S / HOLD_TAU_S));
-    if (change > HOLD_SLEW_V_PER_S * STEP_S) change = HOLD_SLEW_V_PER_S * STEP_S;
-    if (change < -HOLD_SLEW_V_PER_S * STEP_S) change = -HOLD_SLEW_V_PER_S * STEP_S;
+    change = (value[HOLD_VREG_RATIO] * supply - vreg_level) * (1.0 - $exp(-STEP_S / value[HOLD_TAU_S]));
+    if (change > value[HOLD_SLEW_V_PER_S] * STEP_S) change = value[HOLD_SLEW_V_PER_S] * STEP_S;
+    if (change < -value[HOLD_SLEW_V_PER_S] * STEP_S) change = -value[HOLD_SLEW_V_PER_S] * STEP_S;
     return vreg_level + change;
   endfunction
 
   function automatic real ripple_pp(input real output_current, input real clock_hz);
-    return RIPPLE_SHARE * output_current / (2.0 * clock_hz * COUT_F) + RIPPLE_FIXED_V;
+    return value[RIPPLE_SHARE] * output_current / (2.0 * clock_hz * value[COUT_F]) + value[RIPPLE_FIXED_V];
   endfunction
 
   // clock period from the last two rising edges
@@ -145,10 +200,14 @@ module boost_model (
   initial forever begin
     #(STEP_NS);
 
+    // parameters follow the supply and temperature while both are valid
+    if (supply_valid && temp_valid && (!table_read || VDD != table_vdd || TEMP != table_temp_c))
+      read_table(VDD, TEMP);
+
     // bias start
     if (PD === 1'b0 && supply_valid) bias_time += STEP_S;
     else bias_time = 0.0;
-    bias_ok = bias_time >= BIAS_START_S;
+    bias_ok = table_read && bias_time > 0.0 && bias_time >= value[BIAS_START_S];
 
     // the pump runs ahead of RUN once CK_RUN has moved since PD release
     pumping = bias_time > 0.0 && last_pump_edge > $realtime - bias_time * 1e9;
@@ -161,28 +220,28 @@ module boost_model (
       integral = 0.0;
     end else if (PD === 1'b1) begin
       output_current = ILOAD;
-      vout_loop = VDD - output_current * TIE_OHM;
+      vout_loop = VDD - output_current * value[TIE_OHM];
       vreg = VDD;
       integral = output_current;
     end else if (hold !== 1'b0) begin
-      if (bias_time >= HOLD_DELAY_S) vreg = hold_step(vreg, VDD);
+      if (bias_time >= value[HOLD_DELAY_S]) vreg = hold_step(vreg, VDD);
       if (pumping) begin
-        output_current = ILOAD + vout_loop / STRING_OHM;
-        vout_loop += ((VDD - vout_loop) / TIE_OHM + pump_current_at(vreg, vout_loop) - output_current)
-                     * STEP_S / COUT_F;
+        output_current = ILOAD + vout_loop / value[STRING_OHM];
+        vout_loop += ((VDD - vout_loop) / value[TIE_OHM] + pump_current_at(vreg, vout_loop) - output_current)
+                     * STEP_S / value[COUT_F];
       end else begin
-        output_current = ILOAD + VDD / STRING_OHM;
-        vout_loop = VDD - output_current * TIE_OHM;
+        output_current = ILOAD + VDD / value[STRING_OHM];
+        vout_loop = VDD - output_current * value[TIE_OHM];
       end
 
       // at RUN the loop takes over the pump's current at the held VREG
       integral = pump_current_at(vreg, vout_loop);
     end else begin
-      output_current = ILOAD + vout_loop / STRING_OHM;
-      target = vout_loop + (refss + ea_offset(VDD, TEMP) - fb) / beta(TRIM);
+      output_current = ILOAD + vout_loop / value[STRING_OHM];
+      target = vout_loop + (refss + value[EA_OFFSET_V] - fb) / beta(TRIM);
       wc = 2.0 * PI * crossover_hz(TRIM, output_current);
-      slew_limit = COUT_F * EA_SLEW_V_PER_S / (beta(TRIM) * EA_MID_GAIN);
-      demand = COUT_F * wc * (target - vout_loop);
+      slew_limit = value[COUT_F] * value[EA_SLEW_V_PER_S] / (beta(TRIM) * value[EA_MID_GAIN]);
+      demand = value[COUT_F] * wc * (target - vout_loop);
       if (demand > slew_limit) demand = slew_limit;
       if (demand < -slew_limit) demand = -slew_limit;
 
@@ -193,8 +252,8 @@ module boost_model (
       if (pump_current > pump_ceiling) pump_current = pump_ceiling;
       if (pump_current < 0.0) pump_current = 0.0;
 
-      vout_loop += (pump_current - output_current) * STEP_S / COUT_F;
-      integral += COUT_F * wc * 2.0 * PI * EA_ZERO_HZ * (target - vout_loop) * STEP_S;
+      vout_loop += (pump_current - output_current) * STEP_S / value[COUT_F];
+      integral += value[COUT_F] * wc * 2.0 * PI * value[EA_ZERO_HZ] * (target - vout_loop) * STEP_S;
 
       // the amplifier's output stops at its rails, so the integral stops with the pump's range
       if (integral > pump_ceiling) integral = pump_ceiling;
@@ -203,12 +262,13 @@ module boost_model (
 
     // divider: open in PD, and behind pdswitch its tap lags TOP
     if (PD !== 1'b0 || !inputs_valid) fb = 0.0;
-    else fb += (beta(TRIM) * (vout_loop - switch_drop(vout_loop)) - fb) * (1.0 - $exp(-STEP_S / DIVIDER_TAU_S));
+    else fb += (beta(TRIM) * (vout_loop - switch_drop(vout_loop)) - fb)
+               * (1.0 - $exp(-STEP_S / value[DIVIDER_TAU_S]));
 
     // soft-start reference: follows FB until RUN, then charges towards VREF
     if (PD !== 1'b0 || !supply_valid || !code_valid) refss = 0.0;
     else if (run !== 1'b1) refss = fb;
-    else refss += (VREF_V - refss) * (1.0 - $exp(-STEP_S / SOFTSTART_TAU_S));
+    else refss += (VREF_V - refss) * (1.0 - $exp(-STEP_S / value[SOFTSTART_TAU_S]));
 
     // ripple: a sawtooth restarted at every pump clock edge
     if (inputs_valid && run === 1'b1 && ck_run !== 1'bx) begin
@@ -220,8 +280,8 @@ module boost_model (
 
     // power-good comparator, off in PD and without the bias
     if (PD !== 1'b0 || !bias_ok || !inputs_valid) pg = 1'b0;
-    else if (VOUT >= PG_RISE_V) pg = 1'b1;
-    else if (VOUT < PG_FALL_V) pg = 1'b0;
+    else if (VOUT >= value[PG_RISE_V]) pg = 1'b1;
+    else if (VOUT < value[PG_FALL_V]) pg = 1'b0;
   end
 
   assign READY = inputs_valid ? ready_logic : 1'b0;
