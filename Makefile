@@ -10,7 +10,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all netlist logic logic-bench flow trim-sweep layout layout-png plots test sim check clean
+.PHONY: all netlist logic logic-bench flow trim-sweep model-tables layout layout-png plots test sim check clean
 all: netlist logic
 
 netlist: $(NETLISTS)
@@ -49,17 +49,34 @@ build/spice/ctrl.spice: build/logic/ctrl.json scripts/logic_spice.py
 logic-bench: build/logic/ctrl.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/rtl_tb.vvp -s ctrl_tb $(KIT_VERILOG) rtl/ctrl.sv tests/logic/ctrl_tb.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/logic/gate_tb.vvp -s ctrl_tb $(KIT_VERILOG) build/logic/ctrl.v tests/logic/ctrl_tb.sv
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 '-DBOOST_PARAMS="params/tt.svh"' -I model -o build/logic/model_tb.vvp -s model_tb $(KIT_VERILOG) rtl/ctrl.sv model/boost.sv tests/logic/model_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 '-DBOOST_PARAMS="params/tt_table.svh"' -I model -o build/logic/model_tb.vvp -s model_tb $(KIT_VERILOG) rtl/ctrl.sv model/boost.sv tests/logic/model_tb.sv
 	vvp -n build/logic/rtl_tb.vvp | grep -v finish
 	vvp -n build/logic/gate_tb.vvp | grep -v finish
 	vvp -n build/logic/model_tb.vvp | grep -v -e finish -e '^ERROR: model/boost.sv' -e '^ *Time: '
 
-# the trim tester on the model, at the corners whose parameters the model bench wrote; its plot needs
-# matplotlib (Debian's python3-matplotlib), which CI does not install because this target is not in CI
-# the transistors' codes, where their trim bench was run, go in as TRANSISTOR_CODES="tt=8 ss_cold=9"
+# the model's table of each process from the model bench's block runs at -40, 27 and 85 C and 1.62, 1.8 and
+# 1.98 V, outside CI; the netlist, the header to check against and ngspice's settings come from a run of the
+# model bench at tt, which also rewrites model/params/tt.svh; its verdict is not needed here, because a bench
+# that fails (on a table that no longer matches, for one) still leaves the netlist
+MODEL_RUN := build/model_tables/run
+MODEL_NETLIST := $(MODEL_RUN)/spec/model/tt/cells.spice
+
+$(MODEL_NETLIST): $(NETLISTS) build/layout/core.gds build/spice/ctrl.spice benches/model.py
+	rm -rf $(MODEL_RUN)
+	nice -n 19 signoff sim signoff/boost.toml model --corner tt --out $(MODEL_RUN); test -f $@
+
+model-tables: $(MODEL_NETLIST)
+	nice -n 19 $(PYTHON) benches/model_tables.py --run $(MODEL_RUN) --jobs 3
+
+# the trim tester on the model with each process's table; its plot needs matplotlib (Debian's
+# python3-matplotlib), which CI does not install because this target is not in CI
+# the transistors' codes, where their trim bench was run, go in as TRANSISTOR_CODES="tt=8 ss_cold=9" with
+# TRANSISTOR_SOURCE saying where they were read
 TRANSISTOR_CODES ?=
+TRANSISTOR_SOURCE ?=
 trim-sweep:
-	$(PYTHON) scripts/trim_sweep.py $(foreach code,$(TRANSISTOR_CODES),--transistor $(code)) --doc doc/trim_sweep.md --plot doc/trim_sweep.png
+	$(PYTHON) scripts/trim_sweep.py $(foreach code,$(TRANSISTOR_CODES),--transistor $(code)) \
+	    $(if $(TRANSISTOR_SOURCE),--transistor-source "$(TRANSISTOR_SOURCE)") --doc doc/trim_sweep.md --plot doc/trim_sweep.png
 
 # the project's gate netlist of the logic through the kit's stock OpenROAD flow, under build/flow
 flow: build/logic/ctrl.v
