@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Trim tester on the real-number model: the code picked at 27 C and 1.8 V, then the 16-code sweep."""
+"""Trim tester on the real-number model: the code picked at 27 C and 1.8 V, then the 16-code sweep, for each
+process from its parameter table."""
 
 import argparse
 import os
+import shlex
 import subprocess
 import sys
 
@@ -19,7 +21,8 @@ SEARCH_POINT = (1.8, 27.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 TEMPS = (-40.0, -15.0, 10.0, 27.0, 60.0, 85.0)
 LOAD = 5e-6
-CORNERS = ("tt", "ss_cold", "ff_hot")
+# each process's table, and the corner at which the transistors' trim bench picks that process's code
+PROCESSES = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
 COMMAND = "make trim-sweep"
 
 
@@ -76,7 +79,7 @@ def parse_points(text, expected):
 class Model:
     def __init__(self, params, work):
         if not os.path.isfile(params):
-            raise BenchError(f"missing model parameters {params}: run the model bench at that corner")
+            raise BenchError(f"missing model parameters {params}: run make model-tables")
         os.makedirs(work, exist_ok=True)
         self.work = work
         self.executable = os.path.join(work, "measure.vvp")
@@ -108,69 +111,123 @@ def worst_error_pct(table, code):
     return max(abs(table[(code, s, t)] / TARGET_V - 1) * 100 for s in SUPPLIES for t in TEMPS)
 
 
-def write_document(path, results, transistor_codes, command):
+def coefficients(table, code):
+    """Output at the ends of the temperature range at 1.8 V, its mean slope against the output at 27 C and
+    1.8 V (ppm/C), and the change from the low to the high supply at 27 C (mV)."""
+    supply, temp = SEARCH_POINT
+    centre = table[(code, supply, temp)]
+    cold, hot = table[(code, supply, TEMPS[0])], table[(code, supply, TEMPS[-1])]
+    if centre <= 0:
+        raise BenchError(f"code {code} gives {centre} V at 27 C and 1.8 V")
+    return {"cold": cold, "centre": centre, "hot": hot,
+            "ppm_per_c": 1e6 * (hot - cold) / (TEMPS[-1] - TEMPS[0]) / centre,
+            "supply_mv": 1e3 * (table[(code, SUPPLIES[-1], temp)] - table[(code, SUPPLIES[0], temp)])}
+
+
+def tables_commit(paths):
+    """The commit that last changed the tables, or a word that they are not committed as read."""
+    try:
+        dirty = subprocess.run(["git", "status", "--porcelain", "--", *paths], capture_output=True, text=True,
+                               cwd=ROOT, check=True).stdout.strip()
+        commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], capture_output=True, text=True,
+                                cwd=ROOT, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "tables outside git"
+    if dirty or not commit:
+        return "uncommitted tables"
+    return f"the tables of commit {commit}"
+
+
+def write_document(path, results, transistor_codes, transistor_source, command, source):
+    run = f"model, `{COMMAND}` with {source}"
     lines = ["# Trim sweep on the model", "",
-             "These results come from the real-number model (`model/boost.sv`) with the parameters that the "
-             "model bench took from block runs at each corner (`model/params/`), not from transistors. "
-             f"They were made by `{COMMAND}`, which ran `{command}`. The load is 5 uA, and each "
-             "output is the mean over 2 us, 12 us after PD release.", "",
+             "These results come from the real-number model (`model/boost.sv`), not from transistors. The model "
+             "reads its parameters from the table of each process (`model/params/PROCESS_table.svh`), which "
+             "`make model-tables` made from block runs at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, and "
+             "interpolates them linearly in temperature and supply between those points. "
+             f"The results were made by `{COMMAND}`, which ran `{command}`, with {source}. The load is 5 uA, "
+             "and each output is the mean over 2 us, 12 us after PD release.", "",
              "## Code picked at 27 C and 1.8 V", "",
              "The code is picked by a 4-step binary search from code 8 and a look at the neighbouring code, "
              "keeping the code closest to 2.50 V. The error is the worst over 1.62, 1.8 and 1.98 V and "
-             f"{', '.join(f'{t:g}' for t in TEMPS)} C with that code.", "",
-             "| corner | codes measured | code picked | VOUT at 27 C, 1.8 V (V) | worst error (%) | code from the transistors' trim bench |",
+             f"{', '.join(f'{t:g}' for t in TEMPS)} C with that code. The last column is the transistors' code "
+             "for the same process, picked at 27 C and 1.8 V by their trim bench.", "",
+             f"Run: {run}.", "",
+             "| process | codes measured, model | code picked, model | VOUT at 27 C, 1.8 V, model (V) | "
+             "worst error, model (%) | code picked, transistors (trim bench at corner) |",
              "|---|---|---|---|---|---|"]
-    for corner, result in results.items():
+    for process, result in results.items():
         measured = ", ".join(f"{c}" for c in result["measured"])
-        transistor = transistor_codes.get(corner, "not run")
-        lines.append(f"| {corner} | {measured} | {result['code']} | {result['vout']:.4f} | "
+        corner = PROCESSES.get(process, process)
+        transistor = transistor_codes.get(corner)
+        transistor = f"{transistor} ({corner})" if transistor is not None else f"not run ({corner})"
+        lines.append(f"| {process} | {measured} | {result['code']} | {result['vout']:.4f} | "
                      f"{worst_error_pct(result['table'], result['code']):.3f} | {transistor} |")
-    missing = [corner for corner in results if corner not in transistor_codes]
+    missing = [PROCESSES.get(process, process) for process in results
+               if PROCESSES.get(process, process) not in transistor_codes]
     if missing:
         lines += ["", f"The transistors' trim bench (`signoff sim signoff/boost.toml trim`) was not run at "
                   f"{', '.join(missing)} for this comparison, so its code there is left open."]
     if transistor_codes:
-        lines += ["", "The transistors' codes were read from `signoff sim signoff/boost.toml trim --corner CORNER "
-                  "--samples 0` (extracted core, other blocks as schematics) and typed into the command line above."]
-    lines += ["", "The model's output moves with temperature only through the amplifier's offset slope, and the "
-              "divider's resistors keep their ratio, so the sweep cannot show a temperature coefficient that the "
-              "block runs do not give. The plot needs matplotlib (Debian's python3-matplotlib), which `.ci/run` "
-              "does not install because this target is not part of CI.", "",
+        lines += ["", f"The transistors' codes were read from {transistor_source}."]
+    lines += ["", "## Temperature and supply coefficients", "",
+              "Each row holds the code picked for its process. The slope is the change from -40 to 85 C at "
+              "1.8 V over 125 C, against the output at 27 C and 1.8 V.", "",
+              f"Run: {run}.", "",
+              "| process | code | VOUT at -40 C, model (V) | VOUT at 27 C, model (V) | VOUT at 85 C, model (V) | "
+              "slope -40 to 85 C, model (ppm/C) | 1.62 to 1.98 V at 27 C, model (mV) |",
+              "|---|---|---|---|---|---|---|"]
+    for process, result in results.items():
+        found = coefficients(result["table"], result["code"])
+        lines.append(f"| {process} | {result['code']} | {found['cold']:.4f} | {found['centre']:.4f} | "
+                     f"{found['hot']:.4f} | {found['ppm_per_c']:+.1f} | {found['supply_mv']:+.2f} |")
+    lines += ["", "The plot needs matplotlib (Debian's python3-matplotlib), which `.ci/run` does not install because "
+              "this target is not part of CI.", "",
               "## Output range of every code", "",
               "Each cell gives the lowest and highest mean output (V) of the code over the three supplies and the "
               "six temperatures.", "",
-              "| code | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+              f"Run: {run}.", "",
+              "| code | " + " | ".join(f"{process}, model" for process in results) + " |",
+              "|---|" + "---|" * len(results)]
     for code in range(16):
         cells = []
         for result in results.values():
             values = [result["table"][(code, s, t)] for s in SUPPLIES for t in TEMPS]
             cells.append(f"{min(values):.4f} to {max(values):.4f}")
         lines.append(f"| {code} | " + " | ".join(cells) + " |")
-    lines += ["", "![VOUT against temperature](trim_sweep.png)", ""]
+    lines += ["", f"![VOUT against temperature, {run}](trim_sweep.png)", ""]
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
 
 
-def write_plot(path, results):
+def write_plot(path, results, source):
+    """Every code at 1.8 V above, and the picked code's distance from 2.50 V at each supply below, where the
+    temperature coefficient shows."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, len(results), figsize=(9, 3), dpi=80, sharey=True, squeeze=False)
-    axes = axes[0]
-    for axis, (corner, result) in zip(axes, results.items()):
-        table = result["table"]
-        for code in range(16):
-            axis.plot(TEMPS, [table[(code, 1.8, t)] for t in TEMPS], color="0.8", linewidth=0.6)
+    figure, axes = plt.subplots(2, len(results), figsize=(9, 5), dpi=80, sharex=True, sharey="row", squeeze=False)
+    for column, (process, result) in enumerate(results.items()):
+        table, code = result["table"], result["code"]
+        upper, lower = axes[0][column], axes[1][column]
+        for other in range(16):
+            upper.plot(TEMPS, [table[(other, 1.8, t)] for t in TEMPS], color="0.8", linewidth=0.6)
+        upper.plot(TEMPS, [table[(code, 1.8, t)] for t in TEMPS], color="C0", label=f"code {code}, 1.8 V")
+        upper.axhspan(0.98 * TARGET_V, 1.02 * TARGET_V, color="C2", alpha=0.1)
+        upper.set_title(f"{process} (model)", fontsize=9)
         for supply, style in zip(SUPPLIES, (":", "-", "--")):
-            axis.plot(TEMPS, [table[(result["code"], supply, t)] for t in TEMPS], style, color="C0",
-                      label=f"code {result['code']}, {supply:g} V")
-        axis.axhspan(0.98 * TARGET_V, 1.02 * TARGET_V, color="C2", alpha=0.1)
-        axis.set_title(f"{corner} (model)", fontsize=9)
-        axis.set_xlabel("temperature (C)", fontsize=8)
-        axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("VOUT (V)", fontsize=8)
-    axes[0].legend(fontsize=6)
+            lower.plot(TEMPS, [1e3 * (table[(code, supply, t)] - TARGET_V) for t in TEMPS], style, color="C0",
+                       label=f"code {code}, {supply:g} V")
+        lower.axhline(0.0, color="0.6", linewidth=0.6)
+        lower.set_xlabel("temperature (C)", fontsize=8)
+        for axis in (upper, lower):
+            axis.tick_params(labelsize=7)
+    axes[0][0].set_ylabel("VOUT, every code at 1.8 V (V)", fontsize=8)
+    axes[1][0].set_ylabel("VOUT - 2.50 V, picked code (mV)", fontsize=8)
+    axes[0][0].legend(fontsize=6)
+    axes[1][0].legend(fontsize=6)
+    figure.suptitle(f"model, {COMMAND} with {source}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -178,11 +235,13 @@ def write_plot(path, results):
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--params", help="one parameter file in place of the three corners' (a test case)")
+    parser.add_argument("--params", help="one parameter file in place of the processes' tables (a test case)")
     parser.add_argument("--doc", help="Markdown results")
     parser.add_argument("--plot", help="PNG plot")
     parser.add_argument("--transistor", action="append", default=[], metavar="CORNER=CODE",
                         help="the code that the transistors' trim bench picked at a corner, for the table")
+    parser.add_argument("--transistor-source", default="",
+                        help="where the transistors' codes were read, for the document")
     parser.add_argument("--work", default=os.path.join(ROOT, "build", "trim_sweep"))
     args = parser.parse_args(argv[1:])
     transistor_codes = {}
@@ -191,28 +250,35 @@ def main(argv):
         if not code.isdigit() or not 0 <= int(code) <= 15:
             raise BenchError(f"--transistor {entry}: expected CORNER=CODE with a code from 0 to 15")
         transistor_codes[corner] = int(code)
+    if transistor_codes and not args.transistor_source:
+        raise BenchError("--transistor needs --transistor-source to say where the codes were read")
 
-    corners = {"case": args.params} if args.params else {
-        corner: os.path.join(ROOT, "model", "params", f"{corner}.svh") for corner in CORNERS}
+    tables = {"case": args.params} if args.params else {
+        process: os.path.join(ROOT, "model", "params", f"{process}_table.svh") for process in PROCESSES}
+    source = tables_commit(list(tables.values()))
     results = {}
-    for corner, params in corners.items():
-        model = Model(params, os.path.join(args.work, corner))
+    for process, params in tables.items():
+        model = Model(params, os.path.join(args.work, process))
         supply, temp = SEARCH_POINT
         code, measured = search(lambda c: model.vout(c, supply, temp))
         try:
             miss = check_reach(code, measured)
         except TrimMiss as error:
-            print(f"trim_sweep: {corner}: {error}", file=sys.stderr)
+            print(f"trim_sweep: {process}: {error}", file=sys.stderr)
             return 1
-        print(f"{corner}: code {code}, {measured[code]:.4f} V ({1e3 * miss:+.1f} mV), measured "
+        print(f"{process}: code {code}, {measured[code]:.4f} V ({1e3 * miss:+.1f} mV), measured "
               f"{' '.join(f'{c}:{v:.4f}' for c, v in measured.items())}")
         table = sweep(model)
-        results[corner] = {"code": code, "vout": measured[code], "measured": list(measured), "table": table}
-        print(f"{corner}: worst error across supply and temperature {worst_error_pct(table, code):.3f} %")
+        results[process] = {"code": code, "vout": measured[code], "measured": list(measured), "table": table}
+        found = coefficients(table, code)
+        print(f"{process}: worst error across supply and temperature {worst_error_pct(table, code):.3f} %, "
+              f"{found['ppm_per_c']:+.1f} ppm/C from -40 to 85 C at 1.8 V, {found['supply_mv']:+.2f} mV from "
+              f"1.62 to 1.98 V at 27 C")
     if args.doc:
-        write_document(args.doc, results, transistor_codes, " ".join(["scripts/trim_sweep.py", *argv[1:]]))
+        write_document(args.doc, results, transistor_codes, args.transistor_source,
+                       shlex.join(["scripts/trim_sweep.py", *argv[1:]]), source)
     if args.plot:
-        write_plot(args.plot, results)
+        write_plot(args.plot, results, source)
     return 0
 
 

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from spicerun import BenchError
-from trim_sweep import TARGET_V, TrimMiss, check_reach, parse_points, search
+from trim_sweep import SUPPLIES, TARGET_V, TEMPS, TrimMiss, check_reach, coefficients, parse_points, search
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -56,3 +56,28 @@ def test_a_model_that_cannot_reach_the_target_exits_non_zero(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "best code 15" in result.stderr
+
+
+def swept(ppm_per_c, mv_per_v):
+    """A sweep whose output at code 8 moves linearly with temperature from 2.50 V at 27 C and with supply."""
+    return {(8, supply, temp): TARGET_V * (1 + ppm_per_c * 1e-6 * (temp - 27)) + 1e-3 * mv_per_v * (supply - 1.8)
+            for supply in SUPPLIES for temp in TEMPS}
+
+
+def test_coefficients_of_a_known_sweep_with_either_sign():
+    found = coefficients(swept(40.0, 5.0), 8)
+    assert found["ppm_per_c"] == pytest.approx(40.0)
+    assert found["supply_mv"] == pytest.approx(5.0 * 0.36)
+    assert found["cold"] == pytest.approx(TARGET_V * (1 - 67 * 40e-6))
+    found = coefficients(swept(-25.0, -2.0), 8)
+    assert found["ppm_per_c"] == pytest.approx(-25.0)
+    assert found["supply_mv"] == pytest.approx(-2.0 * 0.36)
+
+
+def test_coefficients_of_a_missing_code_or_point_fail():
+    with pytest.raises(KeyError):
+        coefficients(swept(40.0, 5.0), 9)
+    table = swept(40.0, 5.0)
+    del table[(8, 1.8, 85.0)]
+    with pytest.raises(KeyError):
+        coefficients(table, 8)
