@@ -426,16 +426,18 @@ Second reading of the plan
        parameters at 27 C and 1.8 V for each process, so a sweep could be
        flat and still pass ``model_wake``.
      - moderate
-     - The model's parameters come from block runs at -40, 27 and 85 C and
-       at the supply limits for each process, and a make target runs the
-       tester and the 16-code sweep on the model. As built, the model bench
-       takes the amplifier's offset and its slopes 0.1 V and 25 C away from
-       each corner, and every other parameter at the corner itself, so the
-       model's temperature coefficient is the offset's alone; block runs at
-       -40, 27 and 85 C for each process are not made yet.
-     - the model bench (``model_wake``) and ``make trim-sweep``
-       (``doc/trim_sweep.md``); the part not built is listed pending
-       (``model-temperature``)
+     - The model's parameters come from the model bench's block runs at
+       -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V for each process, kept
+       as one table per process by ``make model-tables``, and the model reads
+       every parameter linearly in temperature and supply between them. The
+       trim tester and the 16-code sweep run on these tables, so the sweep
+       shows the blocks' own temperature coefficient (+5 to +7 ppm/C at the
+       picked code 8, mostly the amplifier's offset). In CI the model bench
+       takes the corner's own parameters and holds the table to them within
+       1%.
+     - the model bench (``model_wake``, and ``model_table`` at 0% at every
+       corner in the runs on commit 77fe007); ``make model-tables`` and
+       ``make trim-sweep`` (``doc/trim_sweep.md``), outside CI
 
 Change: the amplifier idles until RUN
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -115,14 +115,19 @@ the trim and the plots.
 `model/boost.sv` is a real-number SystemVerilog model of the macro for chip
 simulations (`doc/model.md`). It runs the real `rtl/ctrl.sv` on the kit's
 Verilog cell models, with the analog blocks written as their equations, and
-it runs in Icarus Verilog. Its parameters for each corner are written to
-`model/params/` by the model bench (`benches/model.py`) from block runs at
-that corner; the bench then runs the model's wake and the transistors' wake
-and prints their difference (`model_wake`, at most 20%). `make logic-bench`
-runs the logic's own bench and the self-checking bench of the logic around
-the model. `make trim-sweep` runs the trim tester on the model: the code
-picked at 27 C and 1.8 V by a four-step binary search and a look at the
-neighbour, then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
+it runs in Icarus Verilog. It reads its parameters from a table over
+temperature and supply, linearly between the points. `make model-tables`
+makes the table of each process (`model/params/tt_table.svh`, `ss_table.svh`
+and `ff_table.svh`) outside CI from the model bench's block runs at -40, 27
+and 85 C and at 1.62, 1.8 and 1.98 V. In CI the model bench
+(`benches/model.py`) takes the parameters at its corner from block runs of
+its own, runs the model's wake with them against the transistors' wake
+(`model_wake`, at most 20%), and holds the process's table to them
+(`model_table`, at most 1%). `make logic-bench` runs the logic's own bench
+and the self-checking bench of the logic around the model. `make trim-sweep`
+runs the trim tester on the model with each process's table: the code picked
+at 27 C and 1.8 V by a four-step binary search and a look at the neighbour,
+then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
 (`doc/trim_sweep.md`).
 
 ## Logic implementation
@@ -177,7 +182,8 @@ not check them.
 from PD release to steady state, and prints VOUT and READY. `make check` runs
 the scripts' tests and then the sign-off. `make flow`, `make trim-sweep` and
 `make plots` (the datasheet's plots, with Debian's python3-matplotlib) are
-not part of `make check`.
+not part of `make check`, and neither is `make model-tables`, which must be
+run again whenever a block that the model's parameters come from changes.
 
 The sign-off tool `signoff` must be installed. `make check` runs
 `signoff run signoff/boost.toml` for the macro and then

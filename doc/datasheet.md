@@ -197,7 +197,9 @@ than half a step. It then holds the picked code at 1.62 and 1.98 V, at -40
 and at 85 C. The trimmed error in the table is the worst of the mean outputs
 at these four points and at 27 C and 1.8 V.
 
-The sweep of all 16 codes against temperature runs on the real-number model.
+The sweep of all 16 codes against temperature runs on the real-number model,
+with its parameters from block runs at -40, 27 and 85 C and at 1.62, 1.8
+and 1.98 V for each process (`doc/trim_sweep.md`).
 
 ![trim sweep against temperature, model](trim_sweep.png)
 
