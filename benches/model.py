@@ -674,7 +674,7 @@ def drop_measures():
 
 
 def block_parameters(blocks, vdd, temp, vref):
-    p = {"vdd": vdd, "temp": temp, "vref": vref, "vreg_low": VREG_LEVELS[0], "vreg_high": VREG_LEVELS[1]}
+    p = {"vdd": vdd, "temp": temp, "vref": vref}
 
     # divider
     names = ([f"ratio_{code}" for code in range(16)] + ["string_ohm", "hold_vout_v", "hold_top_v"]
