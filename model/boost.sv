@@ -42,13 +42,21 @@ module boost_model (
     .READY(ready_logic), .RUN(run), .HOLD(hold), .CK_RUN(ck_run)
   );
 
-  // input checks
+  // input checks; a table of one point holds its values everywhere, and a longer one only within its ends
   logic supply_valid, temp_valid, code_valid, pd_valid, inputs_valid;
   string complaint;
 
+  function automatic logic in_table(input real level, input logic is_temp);
+    int last;
+    last = is_temp ? TEMP_POINTS - 1 : SUPPLY_POINTS - 1;
+    if (last == 0) return 1'b1;
+    return is_temp ? level >= table_temp(0) && level <= table_temp(last)
+                   : level >= table_supply(0) && level <= table_supply(last);
+  endfunction
+
   always_comb begin
-    supply_valid = VDD >= VDD_MIN && VDD <= VDD_MAX;
-    temp_valid = TEMP >= TEMP_MIN && TEMP <= TEMP_MAX;
+    supply_valid = VDD >= VDD_MIN && VDD <= VDD_MAX && in_table(VDD, 1'b0);
+    temp_valid = TEMP >= TEMP_MIN && TEMP <= TEMP_MAX && in_table(TEMP, 1'b1);
     code_valid = !$isunknown(TRIM);
     pd_valid = !$isunknown(PD);
     inputs_valid = supply_valid && temp_valid && code_valid && pd_valid;
@@ -57,8 +65,10 @@ module boost_model (
   always @(inputs_valid, supply_valid, temp_valid, code_valid, pd_valid)
     if (!inputs_valid) begin
       complaint = "";
-      if (!supply_valid) complaint = {complaint, $sformatf(" supply %0.3f V outside 1.62 to 1.98 V;", VDD)};
-      if (!temp_valid) complaint = {complaint, $sformatf(" temperature %0.1f C outside -40 to 85 C;", TEMP)};
+      if (!supply_valid)
+        complaint = {complaint, $sformatf(" supply %0.3f V outside 1.62 to 1.98 V or its table;", VDD)};
+      if (!temp_valid)
+        complaint = {complaint, $sformatf(" temperature %0.1f C outside -40 to 85 C or its table;", TEMP)};
       if (!code_valid) complaint = {complaint, $sformatf(" trim code %b is not a number;", TRIM)};
       if (!pd_valid) complaint = {complaint, $sformatf(" PD is %b;", PD)};
       errors++;

@@ -140,3 +140,31 @@ def test_the_model_reads_its_table_as_the_bench_does(tmp_path):
         assert int(line[1]) == name
         assert float(line[4]) == pytest.approx(interpolate(table, rows[name], temp, supply), rel=1e-6)
     assert float(lines[0][4]) == pytest.approx(1.47e-7 + 33e-9 + 10e-9, rel=1e-6)
+
+
+def model_inputs(tmp_path, points, temp):
+    """Whether the model takes its inputs at 1.8 V and a temperature, READY, its error count and its output."""
+    params = tmp_path / "table.svh"
+    params.write_text(table_text("test table", "tt", points))
+    executable = str(tmp_path / "table.vvp")
+    compile_model(ROOT, str(tmp_path), str(params), os.path.join(ROOT, "tests/logic/table_tb.sv"), executable)
+    reads = tmp_path / "reads.txt"
+    reads.write_text("")
+    result = subprocess.run(["vvp", "-n", executable, f"+reads={reads}", f"+temp={temp}"], capture_output=True,
+                            text=True)
+    line = next(line for line in result.stdout.splitlines() if line.startswith("inputs "))
+    return [int(field) for field in line.split()[1:]], result.stdout + result.stderr
+
+
+def test_the_model_refuses_a_temperature_outside_its_table(tmp_path):
+    warm = {(t, v): point(t, v) for t in (0.0, 85.0) for v in SUPPLIES}
+    (valid, ready, errors), output = model_inputs(tmp_path, warm, -20.0)
+    assert (valid, ready, errors) == (0, 0, 1)
+    assert "temperature -20.0 C outside -40 to 85 C or its table" in output
+    assert model_inputs(tmp_path, warm, 40.0)[0] == [1, 0, 0]
+
+
+def test_a_single_point_holds_over_the_input_range_and_no_further(tmp_path):
+    single = {(-40.0, 1.62): point(-40.0, 1.62)}
+    assert model_inputs(tmp_path, single, 85.0)[0] == [1, 0, 0]
+    assert model_inputs(tmp_path, single, 90.0)[0][::2] == [0, 1]

@@ -28,6 +28,12 @@ module table_tb;
                                 dut.table_at(name, supply, temperature));
       else if (fields != -1) $fatal(1, "table_tb: garbled line in %s", path);
     end
+
+    // then the input checks at one temperature
+    if ($value$plusargs("temp=%f", temp)) begin
+      #20;
+      $display("inputs %0d %0d %0d", dut.inputs_valid, ready, dut.errors);
+    end
     $finish;
   end
 

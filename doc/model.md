@@ -127,7 +127,8 @@ The model reads each parameter from the four points around its supply and
 temperature, linearly in each, and the ratio of each code and the pdswitch
 drop at each VOUT level in the same way. The parameters are read again
 whenever the supply or the temperature changes while both are valid. The
-tables span the input range exactly, so the model holds no value beyond it.
+tables span the input range exactly, so the model reads no value beyond their
+ends.
 VREF is the bench's 1.2 V at every point, so the model's temperature
 coefficient is the blocks' own at a fixed reference.
 
@@ -160,8 +161,9 @@ model's table").
 
 A trim code with an unknown bit, an unknown PD, a supply outside 1.62 to
 1.98 V or a temperature outside -40 to 85 C holds READY low, sets VOUT to not
-a number and reports `$error`, once each time the inputs become invalid. The
-count is kept in `errors` for testbenches.
+a number and reports `$error`, once each time the inputs become invalid. A
+table of more than one point also refuses a supply or temperature beyond its
+own ends in the same way. The count is kept in `errors` for testbenches.
 
 ## Simulators
 
