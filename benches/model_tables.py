@@ -4,13 +4,12 @@ three supplies."""
 import argparse
 import concurrent.futures
 import os
-import re
 import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from model import Blocks, block_parameters, table_text  # noqa: E402
-from spicerun import BenchError  # noqa: E402
+from spicerun import BenchError, corner_point  # noqa: E402
 
 TEMPS = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
@@ -118,8 +117,7 @@ def main(argv):
             raise BenchError(f"missing {path}: run the model bench at tt with --out {args.run} first")
     with open(os.path.join(corner_folder, "header.spice")) as handle:
         signoff_header = handle.read()
-    supply, temp = (float(value) for value in (re.search(r"^\.param vdd=(\S+)$", signoff_header, re.M).group(1),
-                                                re.search(r"^\.temp (\S+)$", signoff_header, re.M).group(1)))
+    supply, temp = corner_point(os.path.join(corner_folder, "header.spice"))
     typical = corners["tt"]
     check_header(point_header(pdk_root, "tt", typical["res"], typical["cap"], temp, supply, typical["vref"], options,
                               "tt"), signoff_header)
