@@ -817,13 +817,15 @@ def table_column(p):
     return [p[key] for key, _ in TABLE_NAMES] + list(p["ratios"]) + list(p["drops"])
 
 
-def sv_list(values):
-    return "'{" + ", ".join(f"{value:.6e}" for value in values) + "}"
+# one element at a time, because Icarus 12 (Debian's, first on CI's PATH) refuses an assignment pattern
+# to a whole array
+def sv_assignments(values):
+    return " ".join(f"values[{index}] = {value:.6e};" for index, value in enumerate(values))
 
 
 def sv_array_function(name, values):
     return [f"function automatic real {name}(input int index);", f"  real values [0:{len(values) - 1}];",
-            f"  values = {sv_list(values)};", "  return values[index];", "endfunction", ""]
+            f"  {sv_assignments(values)}", "  return values[index];", "endfunction", ""]
 
 
 def table_text(first_line, source, points):
@@ -860,7 +862,7 @@ def table_text(first_line, source, points):
     lines += ["// points run over the supplies at each temperature in turn",
               "function automatic real table_value(input int name, input int point);",
               f"  real values [0:{len(ordered) - 1}];", "  case (name)"]
-    lines += [f"    {row}: values = {sv_list(column[index] for column in columns)};"
+    lines += [f"    {row}: begin {sv_assignments([column[index] for column in columns])} end"
               for index, row in enumerate(rows)]
     lines += ["    default: return 0.0;", "  endcase", "  return values[point];", "endfunction", ""]
     return "\n".join(lines)
@@ -875,8 +877,12 @@ def write_parameters(path, corner, p):
 
 
 def numbers(text, expected, where):
+    fields = re.findall(r"values\[(\d+)\] = ([^;]*);", text)
+    if [int(index) for index, _ in fields] != list(range(len(fields))) or re.sub(
+            r"values\[\d+\] = [^;]*;", "", text).strip():
+        raise BenchError(f"{where}: the values are not assigned in order from 0")
     try:
-        values = [float(field) for field in text.split(",")]
+        values = [float(field) for _, field in fields]
     except ValueError:
         raise BenchError(f"{where}: a value is not a number") from None
     if len(values) != expected or not all(math.isfinite(value) for value in values):
@@ -893,14 +899,14 @@ def read_table(text):
     axes = {}
     for name, count in (("table_temp", temp_points), ("table_supply", supply_points)):
         found = re.search(rf"function automatic real {name}\(input int index\);\s*real values \[0:\d+\];"
-                          rf"\s*values = '\{{([^}}]*)\}};", text)
+                          rf"\n  ((?:values\[\d+\] = [^;\n]*; ?)*)\n", text)
         if not found:
             raise BenchError(f"the table has no {name}")
         axes[name] = numbers(found.group(1), count, name)
         if any(high <= low for low, high in zip(axes[name], axes[name][1:])):
             raise BenchError(f"{name} does not rise: {axes[name]}")
     rows = {}
-    for row, values in re.findall(r"^    (\w+(?: \+ \d+)?): values = '\{([^}]*)\};$", text, re.M):
+    for row, values in re.findall(r"^    (\w+(?: \+ \d+)?): begin (.*) end$", text, re.M):
         rows[row] = numbers(values, temp_points * supply_points, row)
     missing = [row for row in table_rows() if row not in rows]
     if missing:

@@ -81,14 +81,17 @@ def test_a_point_with_a_garbled_parameter_fails():
 def test_a_garbled_or_short_table_fails():
     text = table_text("test table", "tt", grid())
     row = next(line for line in text.splitlines() if line.startswith("    TIE_OHM:"))
-    with pytest.raises(BenchError, match="TIE_OHM"):
-        read_table(text.replace(row, row.replace("{", "{1.0e3, ")))
+    with pytest.raises(BenchError, match="TIE_OHM: 10 values"):
+        read_table(text.replace(row, row.replace(" end", " values[9] = 1.0e3; end")))
+    with pytest.raises(BenchError, match="TIE_OHM: the values are not assigned in order"):
+        read_table(text.replace(row, row.replace("values[1] =", "values[2] =", 1)))
     with pytest.raises(BenchError, match="not a number"):
-        read_table(text.replace(row, row.replace("{", "{x, ", 1).replace(", ", " ", 1)))
+        read_table(text.replace(row, row.replace("values[0] = ", "values[0] = x", 1)))
     with pytest.raises(BenchError, match="no row TIE_OHM"):
         read_table(text.replace(row + "\n", ""))
     with pytest.raises(BenchError, match="does not rise"):
-        read_table(text.replace("2.700000e+01, 8.500000e+01", "8.500000e+01, 2.700000e+01"))
+        read_table(text.replace("values[1] = 2.700000e+01; values[2] = 8.500000e+01;",
+                                "values[1] = 8.500000e+01; values[2] = 2.700000e+01;"))
     with pytest.raises(BenchError, match="TEMP_POINTS"):
         read_table("")
 

@@ -38,19 +38,19 @@ localparam int NAMES = 54;
 
 function automatic real table_temp(input int index);
   real values [0:0];
-  values = '{-4.000000e+01};
+  values[0] = -4.000000e+01;
   return values[index];
 endfunction
 
 function automatic real table_supply(input int index);
   real values [0:0];
-  values = '{1.620000e+00};
+  values[0] = 1.620000e+00;
   return values[index];
 endfunction
 
 function automatic real drop_level(input int index);
   real values [0:11];
-  values = '{1.600000e+00, 1.700000e+00, 1.800000e+00, 1.900000e+00, 2.000000e+00, 2.100000e+00, 2.200000e+00, 2.300000e+00, 2.400000e+00, 2.500000e+00, 2.600000e+00, 2.700000e+00};
+  values[0] = 1.600000e+00; values[1] = 1.700000e+00; values[2] = 1.800000e+00; values[3] = 1.900000e+00; values[4] = 2.000000e+00; values[5] = 2.100000e+00; values[6] = 2.200000e+00; values[7] = 2.300000e+00; values[8] = 2.400000e+00; values[9] = 2.500000e+00; values[10] = 2.600000e+00; values[11] = 2.700000e+00;
   return values[index];
 endfunction
 
@@ -58,60 +58,60 @@ endfunction
 function automatic real table_value(input int name, input int point);
   real values [0:0];
   case (name)
-    BIAS_START_S: values = '{2.781230e-07};
-    SOFTSTART_TAU_S: values = '{1.493470e-06};
-    STRING_OHM: values = '{2.874770e+06};
-    EA_OFFSET_V: values = '{-1.375470e-03};
-    EA_MID_GAIN: values = '{4.722300e+00};
-    EA_SLEW_V_PER_S: values = '{6.622810e+05};
-    EA_ZERO_HZ: values = '{7.621117e+04};
-    PASS_RON_OHM: values = '{5.341708e+02};
-    PASS_GM_S: values = '{2.511960e-04};
-    PASS_GM_CURRENT_A: values = '{1.644339e-05};
-    PASS_GM_EXPONENT: values = '{7.791966e-01};
-    PUMP_DRIVE_A: values = '{4.704124e-06};
-    PUMP_ROUT_LOW_OHM: values = '{9.919931e+03};
-    PUMP_ROUT_HIGH_OHM: values = '{7.001419e+03};
-    PUMP_ROUT_FLOOR_OHM: values = '{3.500709e+03};
-    COUT_F: values = '{4.487810e-11};
-    RIPPLE_SHARE: values = '{2.625088e-01};
-    RIPPLE_FIXED_V: values = '{9.843577e-04};
-    PG_RISE_V: values = '{2.402550e+00};
-    PG_FALL_V: values = '{2.296290e+00};
-    TIE_OHM: values = '{1.000044e+04};
-    DIVIDER_TAU_S: values = '{8.090100e-09};
-    HOLD_DELAY_S: values = '{1.386919e-06};
-    HOLD_SLEW_V_PER_S: values = '{1.481474e+06};
-    HOLD_TAU_S: values = '{5.985631e-07};
-    HOLD_VREG_RATIO: values = '{4.821806e-01};
-    RATIO + 0: values = '{5.041830e-01};
-    RATIO + 1: values = '{5.010270e-01};
-    RATIO + 2: values = '{4.979120e-01};
-    RATIO + 3: values = '{4.948330e-01};
-    RATIO + 4: values = '{4.917940e-01};
-    RATIO + 5: values = '{4.887920e-01};
-    RATIO + 6: values = '{4.858250e-01};
-    RATIO + 7: values = '{4.828950e-01};
-    RATIO + 8: values = '{4.799990e-01};
-    RATIO + 9: values = '{4.771390e-01};
-    RATIO + 10: values = '{4.743110e-01};
-    RATIO + 11: values = '{4.715190e-01};
-    RATIO + 12: values = '{4.687570e-01};
-    RATIO + 13: values = '{4.660290e-01};
-    RATIO + 14: values = '{4.633310e-01};
-    RATIO + 15: values = '{4.606660e-01};
-    DROP + 0: values = '{1.328000e-03};
-    DROP + 1: values = '{1.196000e-03};
-    DROP + 2: values = '{1.107000e-03};
-    DROP + 3: values = '{1.046000e-03};
-    DROP + 4: values = '{1.001000e-03};
-    DROP + 5: values = '{9.680000e-04};
-    DROP + 6: values = '{9.440000e-04};
-    DROP + 7: values = '{9.260000e-04};
-    DROP + 8: values = '{9.130000e-04};
-    DROP + 9: values = '{9.030000e-04};
-    DROP + 10: values = '{8.970000e-04};
-    DROP + 11: values = '{8.930000e-04};
+    BIAS_START_S: begin values[0] = 2.781230e-07; end
+    SOFTSTART_TAU_S: begin values[0] = 1.493470e-06; end
+    STRING_OHM: begin values[0] = 2.874770e+06; end
+    EA_OFFSET_V: begin values[0] = -1.375470e-03; end
+    EA_MID_GAIN: begin values[0] = 4.722300e+00; end
+    EA_SLEW_V_PER_S: begin values[0] = 6.622810e+05; end
+    EA_ZERO_HZ: begin values[0] = 7.621117e+04; end
+    PASS_RON_OHM: begin values[0] = 5.341708e+02; end
+    PASS_GM_S: begin values[0] = 2.511960e-04; end
+    PASS_GM_CURRENT_A: begin values[0] = 1.644339e-05; end
+    PASS_GM_EXPONENT: begin values[0] = 7.791966e-01; end
+    PUMP_DRIVE_A: begin values[0] = 4.704124e-06; end
+    PUMP_ROUT_LOW_OHM: begin values[0] = 9.919931e+03; end
+    PUMP_ROUT_HIGH_OHM: begin values[0] = 7.001419e+03; end
+    PUMP_ROUT_FLOOR_OHM: begin values[0] = 3.500709e+03; end
+    COUT_F: begin values[0] = 4.487810e-11; end
+    RIPPLE_SHARE: begin values[0] = 2.625088e-01; end
+    RIPPLE_FIXED_V: begin values[0] = 9.843577e-04; end
+    PG_RISE_V: begin values[0] = 2.402550e+00; end
+    PG_FALL_V: begin values[0] = 2.296290e+00; end
+    TIE_OHM: begin values[0] = 1.000044e+04; end
+    DIVIDER_TAU_S: begin values[0] = 8.090100e-09; end
+    HOLD_DELAY_S: begin values[0] = 1.386919e-06; end
+    HOLD_SLEW_V_PER_S: begin values[0] = 1.481474e+06; end
+    HOLD_TAU_S: begin values[0] = 5.985631e-07; end
+    HOLD_VREG_RATIO: begin values[0] = 4.821806e-01; end
+    RATIO + 0: begin values[0] = 5.041830e-01; end
+    RATIO + 1: begin values[0] = 5.010270e-01; end
+    RATIO + 2: begin values[0] = 4.979120e-01; end
+    RATIO + 3: begin values[0] = 4.948330e-01; end
+    RATIO + 4: begin values[0] = 4.917940e-01; end
+    RATIO + 5: begin values[0] = 4.887920e-01; end
+    RATIO + 6: begin values[0] = 4.858250e-01; end
+    RATIO + 7: begin values[0] = 4.828950e-01; end
+    RATIO + 8: begin values[0] = 4.799990e-01; end
+    RATIO + 9: begin values[0] = 4.771390e-01; end
+    RATIO + 10: begin values[0] = 4.743110e-01; end
+    RATIO + 11: begin values[0] = 4.715190e-01; end
+    RATIO + 12: begin values[0] = 4.687570e-01; end
+    RATIO + 13: begin values[0] = 4.660290e-01; end
+    RATIO + 14: begin values[0] = 4.633310e-01; end
+    RATIO + 15: begin values[0] = 4.606660e-01; end
+    DROP + 0: begin values[0] = 1.328000e-03; end
+    DROP + 1: begin values[0] = 1.196000e-03; end
+    DROP + 2: begin values[0] = 1.107000e-03; end
+    DROP + 3: begin values[0] = 1.046000e-03; end
+    DROP + 4: begin values[0] = 1.001000e-03; end
+    DROP + 5: begin values[0] = 9.680000e-04; end
+    DROP + 6: begin values[0] = 9.440000e-04; end
+    DROP + 7: begin values[0] = 9.260000e-04; end
+    DROP + 8: begin values[0] = 9.130000e-04; end
+    DROP + 9: begin values[0] = 9.030000e-04; end
+    DROP + 10: begin values[0] = 8.970000e-04; end
+    DROP + 11: begin values[0] = 8.930000e-04; end
     default: return 0.0;
   endcase
   return values[point];

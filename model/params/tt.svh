@@ -38,19 +38,19 @@ localparam int NAMES = 54;
 
 function automatic real table_temp(input int index);
   real values [0:0];
-  values = '{2.700000e+01};
+  values[0] = 2.700000e+01;
   return values[index];
 endfunction
 
 function automatic real table_supply(input int index);
   real values [0:0];
-  values = '{1.800000e+00};
+  values[0] = 1.800000e+00;
   return values[index];
 endfunction
 
 function automatic real drop_level(input int index);
   real values [0:11];
-  values = '{1.600000e+00, 1.700000e+00, 1.800000e+00, 1.900000e+00, 2.000000e+00, 2.100000e+00, 2.200000e+00, 2.300000e+00, 2.400000e+00, 2.500000e+00, 2.600000e+00, 2.700000e+00};
+  values[0] = 1.600000e+00; values[1] = 1.700000e+00; values[2] = 1.800000e+00; values[3] = 1.900000e+00; values[4] = 2.000000e+00; values[5] = 2.100000e+00; values[6] = 2.200000e+00; values[7] = 2.300000e+00; values[8] = 2.400000e+00; values[9] = 2.500000e+00; values[10] = 2.600000e+00; values[11] = 2.700000e+00;
   return values[index];
 endfunction
 
@@ -58,60 +58,60 @@ endfunction
 function automatic real table_value(input int name, input int point);
   real values [0:0];
   case (name)
-    BIAS_START_S: values = '{1.469930e-07};
-    SOFTSTART_TAU_S: values = '{1.155130e-06};
-    STRING_OHM: values = '{2.499940e+06};
-    EA_OFFSET_V: values = '{-3.602360e-04};
-    EA_MID_GAIN: values = '{4.642420e+00};
-    EA_SLEW_V_PER_S: values = '{2.315710e+07};
-    EA_ZERO_HZ: values = '{9.743711e+04};
-    PASS_RON_OHM: values = '{4.201835e+02};
-    PASS_GM_S: values = '{2.115190e-04};
-    PASS_GM_CURRENT_A: values = '{1.680671e-05};
-    PASS_GM_EXPONENT: values = '{8.208950e-01};
-    PUMP_DRIVE_A: values = '{4.806658e-06};
-    PUMP_ROUT_LOW_OHM: values = '{8.021283e+03};
-    PUMP_ROUT_HIGH_OHM: values = '{7.404395e+03};
-    PUMP_ROUT_FLOOR_OHM: values = '{3.702197e+03};
-    COUT_F: values = '{3.999700e-11};
-    RIPPLE_SHARE: values = '{3.546659e-01};
-    RIPPLE_FIXED_V: values = '{1.238978e-03};
-    PG_RISE_V: values = '{2.401780e+00};
-    PG_FALL_V: values = '{2.296190e+00};
-    TIE_OHM: values = '{7.667500e+03};
-    DIVIDER_TAU_S: values = '{7.942000e-09};
-    HOLD_DELAY_S: values = '{7.160845e-07};
-    HOLD_SLEW_V_PER_S: values = '{2.395489e+06};
-    HOLD_TAU_S: values = '{4.825673e-07};
-    HOLD_VREG_RATIO: values = '{4.886429e-01};
-    RATIO + 0: values = '{5.042020e-01};
-    RATIO + 1: values = '{5.010440e-01};
-    RATIO + 2: values = '{4.979240e-01};
-    RATIO + 3: values = '{4.948440e-01};
-    RATIO + 4: values = '{4.918030e-01};
-    RATIO + 5: values = '{4.887990e-01};
-    RATIO + 6: values = '{4.858300e-01};
-    RATIO + 7: values = '{4.828980e-01};
-    RATIO + 8: values = '{4.800000e-01};
-    RATIO + 9: values = '{4.771380e-01};
-    RATIO + 10: values = '{4.743080e-01};
-    RATIO + 11: values = '{4.715140e-01};
-    RATIO + 12: values = '{4.687500e-01};
-    RATIO + 13: values = '{4.660200e-01};
-    RATIO + 14: values = '{4.633200e-01};
-    RATIO + 15: values = '{4.606530e-01};
-    DROP + 0: values = '{1.460000e-03};
-    DROP + 1: values = '{1.378000e-03};
-    DROP + 2: values = '{1.319000e-03};
-    DROP + 3: values = '{1.276000e-03};
-    DROP + 4: values = '{1.244000e-03};
-    DROP + 5: values = '{1.221000e-03};
-    DROP + 6: values = '{1.204000e-03};
-    DROP + 7: values = '{1.192000e-03};
-    DROP + 8: values = '{1.183000e-03};
-    DROP + 9: values = '{1.178000e-03};
-    DROP + 10: values = '{1.175000e-03};
-    DROP + 11: values = '{1.175000e-03};
+    BIAS_START_S: begin values[0] = 1.469930e-07; end
+    SOFTSTART_TAU_S: begin values[0] = 1.155130e-06; end
+    STRING_OHM: begin values[0] = 2.499940e+06; end
+    EA_OFFSET_V: begin values[0] = -3.602360e-04; end
+    EA_MID_GAIN: begin values[0] = 4.642420e+00; end
+    EA_SLEW_V_PER_S: begin values[0] = 2.315710e+07; end
+    EA_ZERO_HZ: begin values[0] = 9.743711e+04; end
+    PASS_RON_OHM: begin values[0] = 4.201835e+02; end
+    PASS_GM_S: begin values[0] = 2.115190e-04; end
+    PASS_GM_CURRENT_A: begin values[0] = 1.680671e-05; end
+    PASS_GM_EXPONENT: begin values[0] = 8.208950e-01; end
+    PUMP_DRIVE_A: begin values[0] = 4.806658e-06; end
+    PUMP_ROUT_LOW_OHM: begin values[0] = 8.021283e+03; end
+    PUMP_ROUT_HIGH_OHM: begin values[0] = 7.404395e+03; end
+    PUMP_ROUT_FLOOR_OHM: begin values[0] = 3.702197e+03; end
+    COUT_F: begin values[0] = 3.999700e-11; end
+    RIPPLE_SHARE: begin values[0] = 3.546659e-01; end
+    RIPPLE_FIXED_V: begin values[0] = 1.238978e-03; end
+    PG_RISE_V: begin values[0] = 2.401780e+00; end
+    PG_FALL_V: begin values[0] = 2.296190e+00; end
+    TIE_OHM: begin values[0] = 7.667500e+03; end
+    DIVIDER_TAU_S: begin values[0] = 7.942000e-09; end
+    HOLD_DELAY_S: begin values[0] = 7.160845e-07; end
+    HOLD_SLEW_V_PER_S: begin values[0] = 2.395489e+06; end
+    HOLD_TAU_S: begin values[0] = 4.825673e-07; end
+    HOLD_VREG_RATIO: begin values[0] = 4.886429e-01; end
+    RATIO + 0: begin values[0] = 5.042020e-01; end
+    RATIO + 1: begin values[0] = 5.010440e-01; end
+    RATIO + 2: begin values[0] = 4.979240e-01; end
+    RATIO + 3: begin values[0] = 4.948440e-01; end
+    RATIO + 4: begin values[0] = 4.918030e-01; end
+    RATIO + 5: begin values[0] = 4.887990e-01; end
+    RATIO + 6: begin values[0] = 4.858300e-01; end
+    RATIO + 7: begin values[0] = 4.828980e-01; end
+    RATIO + 8: begin values[0] = 4.800000e-01; end
+    RATIO + 9: begin values[0] = 4.771380e-01; end
+    RATIO + 10: begin values[0] = 4.743080e-01; end
+    RATIO + 11: begin values[0] = 4.715140e-01; end
+    RATIO + 12: begin values[0] = 4.687500e-01; end
+    RATIO + 13: begin values[0] = 4.660200e-01; end
+    RATIO + 14: begin values[0] = 4.633200e-01; end
+    RATIO + 15: begin values[0] = 4.606530e-01; end
+    DROP + 0: begin values[0] = 1.460000e-03; end
+    DROP + 1: begin values[0] = 1.378000e-03; end
+    DROP + 2: begin values[0] = 1.319000e-03; end
+    DROP + 3: begin values[0] = 1.276000e-03; end
+    DROP + 4: begin values[0] = 1.244000e-03; end
+    DROP + 5: begin values[0] = 1.221000e-03; end
+    DROP + 6: begin values[0] = 1.204000e-03; end
+    DROP + 7: begin values[0] = 1.192000e-03; end
+    DROP + 8: begin values[0] = 1.183000e-03; end
+    DROP + 9: begin values[0] = 1.178000e-03; end
+    DROP + 10: begin values[0] = 1.175000e-03; end
+    DROP + 11: begin values[0] = 1.175000e-03; end
     default: return 0.0;
   endcase
   return values[point];
