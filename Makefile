@@ -71,12 +71,13 @@ model-tables: $(MODEL_NETLIST)
 # the trim tester on the model with each process's table; its plot needs matplotlib (Debian's
 # python3-matplotlib), which CI does not install because this target is not in CI
 # the transistors' codes, where their trim bench was run, go in as TRANSISTOR_CODES="tt=8 ss_cold=9" with
-# TRANSISTOR_SOURCE saying where they were read
+# TRANSISTOR_SOURCE saying where they were read; the source goes in single quotes, so that a command named
+# in backquotes is not run by the shell
 TRANSISTOR_CODES ?=
 TRANSISTOR_SOURCE ?=
 trim-sweep:
 	$(PYTHON) scripts/trim_sweep.py $(foreach code,$(TRANSISTOR_CODES),--transistor $(code)) \
-	    $(if $(TRANSISTOR_SOURCE),--transistor-source "$(TRANSISTOR_SOURCE)") --doc doc/trim_sweep.md --plot doc/trim_sweep.png
+	    $(if $(TRANSISTOR_SOURCE),--transistor-source '$(subst ','\'',$(TRANSISTOR_SOURCE))') --doc doc/trim_sweep.md --plot doc/trim_sweep.png
 
 # the project's gate netlist of the logic through the kit's stock OpenROAD flow, under build/flow
 flow: build/logic/ctrl.v
