@@ -522,9 +522,12 @@ Second reading of the plan
        picked code 8, mostly the amplifier's offset). In CI the model bench
        takes the corner's own parameters and holds the table to them within
        1%.
-     - the model bench (``model_wake``, and ``model_table`` at 0% at every
-       corner in the runs on commit 77fe007); ``make model-tables`` and
-       ``make trim-sweep`` (``doc/trim_sweep.md``), outside CI
+     - the model bench (``model_wake``, and ``model_table`` at 0% at tt,
+       ss_cold and ff_hot in the runs ``model-tt-ci`` and ``model-ff_hot-ci``
+       on commit 24c48c7 and ``model-ss_cold-ci`` on commit 058fa5c);
+       ``make model-tables`` (tables of commit 77fe007) and
+       ``make trim-sweep`` (``doc/trim_sweep.md``, tables of commit
+       24c48c7), outside CI
 
 Change: the amplifier idles until RUN
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -199,7 +199,11 @@ at these four points and at 27 C and 1.8 V.
 
 The sweep of all 16 codes against temperature runs on the real-number model,
 with its parameters from block runs at -40, 27 and 85 C and at 1.62, 1.8
-and 1.98 V for each process (`doc/trim_sweep.md`).
+and 1.98 V for each process (`doc/trim_sweep.md`). It picks code 8 for every
+process, and at that code the output rises from -40 to 85 C at 1.8 V by
++5.1, +5.6 and +6.8 ppm/C for tt, ss and ff and stays within 0.116% of
+2.50 V over supply and temperature (model, `make trim-sweep` with the tables
+of commit 24c48c7).
 
 ![trim sweep against temperature, model](trim_sweep.png)
 
@@ -291,9 +295,16 @@ then `scripts/plots.py` on their raw files.
 ## Model
 
 A real-number SystemVerilog model of the macro, `model/boost.sv`, is
-described in `doc/model.md`. Its parameters at each corner come from block
-runs by the model bench. In the sign-off run above, its wake-up time differed
-from the transistors' by 7.19% at tt, 8.88% at ss_cold and 5.20% at ff_hot (limit 20%).
+described in `doc/model.md`. It reads its parameters from a table for each
+process, made by `make model-tables` from block runs at -40, 27 and 85 C and
+at 1.62, 1.8 and 1.98 V, linearly between them, and the model bench takes
+the parameters at each corner from its own block runs. In the sign-off run
+above, its wake-up time differed from the transistors' by 7.19% at tt, 8.88%
+at ss_cold and 5.20% at ff_hot (limit 20%). That run predates the tables.
+The model bench on commits 24c48c7 (tt and ff_hot) and 058fa5c (ss_cold),
+run outside CI, held each table to its corner's own block runs with a
+difference of 0% (`model_table`, limit 1%) and gave wake-up differences of
+7.17%, 8.86% and 5.17% (model against schematic blocks and extracted core).
 
 ## Open items
 

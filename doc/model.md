@@ -142,9 +142,18 @@ term and the pdswitch drops against 0.1 mV, for the drivers' current against
 row `model_table` holds it at 1%, so a block that changes without its tables
 being made again fails CI.
 
-With the tables of commit 77fe007, the trim tester picks code 8 for every
-process, and the output at that code rises by 1.6, 1.7 and 2.1 mV from -40
-to 85 C at 1.8 V for tt, ss and ff (+5 to +7 ppm/C, `doc/trim_sweep.md`).
+The tables in the repository were made by `make model-tables` on commit
+77fe007, and commit 24c48c7 rewrote them element by element with the same
+values. No block has changed since. The model bench at tt, ss_cold and ff_hot
+on commits 24c48c7 and 058fa5c (runs `model-tt-ci`, `model-ff_hot-ci` and
+`model-ss_cold-ci`) read `table_err_pct` at 0 at every corner, so the
+tables' corner points are the corners' own block runs. The other 24 points
+of each table were not run again.
+
+With these tables, `make trim-sweep` (model, tables of commit 24c48c7) picks
+code 8 for every process, and the output at that code rises by 1.6, 1.7 and
+2.1 mV from -40 to 85 C at 1.8 V for tt, ss and ff (+5.1, +5.6 and
++6.8 ppm/C, `doc/trim_sweep.md`).
 About three quarters of the rise is the amplifier's offset, which rises by
 0.57 mV from -40 to 85 C at tt and reaches VOUT divided by the ratio, and the
 rest is the pdswitch drop, which rises by about 0.35 mV. The ratio of code 8
@@ -168,7 +177,10 @@ own ends in the same way. The count is kept in `errors` for testbenches.
 ## Simulators
 
 The model runs in Icarus Verilog (`iverilog -g2012 -DFUNCTIONAL
--DUNIT_DELAY=#1`, with the kit's `primitives.v` and `sky130_fd_sc_hd.v`).
+-DUNIT_DELAY=#1`, with the kit's `primitives.v` and `sky130_fd_sc_hd.v`),
+both in version 13 and in Debian's version 12, which CI's PATH finds first.
+Version 12 refuses an assignment pattern to a whole array, so the tables
+assign their values one element at a time.
 Verilator 5.046 lints it and builds it with `--binary --timing`, but the
 built bench around the model fails there (a PD pulse does not reset the logic
 and later wakes do not start), so Verilator results are not used.
@@ -190,11 +202,14 @@ final level with READY high, at code 8 with 5 uA. The transistor wake is the
 macro with the drawn core as its extracted layout (capacitance only) and the
 other blocks as schematics. The pump resistance is read on the extracted core
 at VREG = 1.27 V. The figures below come from `signoff sim
-signoff/boost.toml model --corner CORNER` on commit 77fe007, run outside CI
-(the tt run is the one that `make model-tables` made first), and these runs
-wrote the committed corner files. The model ran with the corner's own
+signoff/boost.toml model --corner CORNER`, run outside CI with Debian's
+Icarus 12 first on PATH as in CI: tt and ff_hot on commit 24c48c7 (runs
+`model-tt-ci` and `model-ff_hot-ci`) and ss_cold on commit 058fa5c (run
+`model-ss_cold-ci`). The same bench on commit aee4930 with Icarus 13 (runs
+`model-tt` and `model-ss_cold`) gave the same figures, and these runs write
+the committed corner files unchanged. The model ran with the corner's own
 parameters, and the last column is `table_err_pct` against the process's
-table of the same commit.
+table.
 
 | corner | model wake, model (us) | transistor wake, extracted core (us) | error (%) | pump resistance, extracted core (kohm) | table difference (%) |
 |---|---|---|---|---|---|
