@@ -525,7 +525,9 @@ Second reading of the plan
      - the model bench (``model_wake``, and ``model_table`` at 0% at tt,
        ss_cold and ff_hot in the runs ``model-tt-ci`` and ``model-ff_hot-ci``
        on commit 24c48c7 and ``model-ss_cold-ci`` on commit 058fa5c);
-       ``make model-tables`` (tables of commit 77fe007) and
+       ``make model-tables`` (tables of commit 77fe007, written again
+       unchanged from the block runs ``model-tables-tt`` and
+       ``model-tables-ss-ff`` on commit 5f2774a) and
        ``make trim-sweep`` (``doc/trim_sweep.md``, tables of commit
        24c48c7), outside CI
 

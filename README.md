@@ -131,13 +131,15 @@ then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
 (`doc/trim_sweep.md`).
 
 The tables were made on commit 77fe007 and rewritten with the same values on
-commit 24c48c7. The model bench, run outside CI at tt and ff_hot on commit
-24c48c7 and at ss_cold on commit 058fa5c (runs `model-tt-ci`,
-`model-ff_hot-ci` and `model-ss_cold-ci`, model against schematic blocks and
-extracted core), read `model_table` at 0% and `model_wake` at 7.17, 8.86 and
-5.17% at tt, ss_cold and ff_hot. With these tables the trim sweep picks
-code 8 for every process, and its output rises by +5.1, +5.6 and +6.8 ppm/C
-from -40 to 85 C at 1.8 V for tt, ss and ff (model, `make trim-sweep`).
+commit 24c48c7, and the generator wrote them again unchanged from block runs
+of commit 5f2774a (runs `model-tables-tt` and `model-tables-ss-ff`). The
+model bench, run outside CI at tt and ff_hot on commit 24c48c7 and at
+ss_cold on commit 058fa5c (runs `model-tt-ci`, `model-ff_hot-ci` and
+`model-ss_cold-ci`, model against schematic blocks and extracted core), read
+`model_table` at 0% and `model_wake` at 7.17, 8.86 and 5.17% at tt, ss_cold
+and ff_hot. With these tables the trim sweep picks code 8 for every
+process, and its output rises by +5.1, +5.6 and +6.8 ppm/C from -40 to 85 C
+at 1.8 V for tt, ss and ff (model, `make trim-sweep`).
 
 ## Logic implementation
 

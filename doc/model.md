@@ -146,9 +146,11 @@ The tables in the repository were made by `make model-tables` on commit
 77fe007, and commit 24c48c7 rewrote them element by element with the same
 values. No block has changed since. The model bench at tt, ss_cold and ff_hot
 on commits 24c48c7 and 058fa5c (runs `model-tt-ci`, `model-ff_hot-ci` and
-`model-ss_cold-ci`) read `table_err_pct` at 0 at every corner, so the
-tables' corner points are the corners' own block runs. The other 24 points
-of each table were not run again.
+`model-ss_cold-ci`) read `table_err_pct` at 0 at every corner. The nine
+points of each table were also run again on commit 5f2774a, by
+`benches/model_tables.py --run runs/model-tt-ci --jobs 2` (runs
+`model-tables-tt` and `model-tables-ss-ff`), and the three tables it wrote
+were identical to the committed ones.
 
 With these tables, `make trim-sweep` (model, tables of commit 24c48c7) picks
 code 8 for every process, and the output at that code rises by 1.6, 1.7 and
