@@ -140,8 +140,13 @@ which it compares with the transistors' wake.
 The overvoltage row is not met. The largest differences are on internal
 nodes of the kit's standard cells in the logic, which run on VDD. Their stack
 and latch nodes are kicked about 0.45 V past a rail by their own input and
-clock edges (2.27 V at tt). The analog cells peak at 2.15 V at tt. A
-regulated, lower rail for the logic is the candidate fix.
+clock edges (2.27 V at tt). The analog cells peak at 2.15 V at tt, in the
+bias cell at PD entry. A regulated logic rail of 1.40 V, built as cells and
+run at block level only (note "Logic rail, third attempt at block level",
+`benches/logic_rail.toml` on commit b788db9, schematic), keeps the logic's
+devices at 1.833 V at tt, 1.782 V at ss_cold and 1.766 V at ff_hot. It is not
+in the macro yet, and the bias cell's own kick at PD entry (2.10 V at tt and
+2.24 V at ff_hot in the same bench) is outside it.
 
 The wake and load rows were run again for the plots below, at commit
 4a9d981, whose circuits are this revision's but whose solver options left
