@@ -157,7 +157,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 960 0 0 {name=M16 W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=p69 lab=PD_B}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=p69 lab=PD_B_STACK}
 C {devices/lab_pin.sym} 1180 960 0 0 {name=p70 lab=PD}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=p71 lab=VSS}
 C {devices/lab_pin.sym} 1220 960 0 0 {name=p72 lab=VSS}
@@ -175,7 +175,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1820 730 0 0 {name=p77 lab=GATE_N}
 C {devices/lab_pin.sym} 1780 760 0 0 {name=p78 lab=PD}
-C {devices/lab_pin.sym} 1820 790 0 0 {name=p79 lab=VSS}
+C {devices/lab_pin.sym} 1820 790 0 0 {name=p79 lab=GATE_N_STACK}
 C {devices/lab_pin.sym} 1820 760 0 0 {name=p80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 760 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,5 +191,49 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2420 730 0 0 {name=p85 lab=CHECK}
 C {devices/lab_pin.sym} 2380 760 0 0 {name=p86 lab=PD}
-C {devices/lab_pin.sym} 2420 790 0 0 {name=p87 lab=VSS}
+C {devices/lab_pin.sym} 2420 790 0 0 {name=p87 lab=CHECK_STACK}
 C {devices/lab_pin.sym} 2420 760 0 0 {name=p88 lab=VSS}
+T {slow power down} 1500 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2700 1200 0 0 {name=R3 W=0.35 L=540 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2700 1170 0 0 {name=p89 lab=PD}
+C {devices/lab_pin.sym} 2700 1230 0 0 {name=p90 lab=PD_SLOW}
+C {devices/lab_pin.sym} 2680 1200 0 0 {name=p91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 1200 0 0 {name=M21 W=10 L=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3020 1170 0 0 {name=p92 lab=VSS}
+C {devices/lab_pin.sym} 2980 1200 0 0 {name=p93 lab=PD_SLOW}
+C {devices/lab_pin.sym} 3020 1230 0 0 {name=p94 lab=VSS}
+C {devices/lab_pin.sym} 3020 1200 0 0 {name=p95 lab=VSS}
+T {r3 (about 0.5 Mohm) and the gate of m21 (about 0.85 pF) make pd_slow, which follows pd with a time constant near 0.5 us.
+each pull to a power-down level below now waits for pd_slow, so at pd entry it closes over tens of nanoseconds and no node
+is kicked past a rail; at pd release pd_slow is still high and the pulls let go with pd, exactly as before} 2700 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1520 1170 0 0 {name=p96 lab=PD_B}
+C {devices/lab_pin.sym} 1480 1200 0 0 {name=p97 lab=PD_SLOW}
+C {devices/lab_pin.sym} 1520 1230 0 0 {name=p98 lab=PD_B_STACK}
+C {devices/lab_pin.sym} 1520 1200 0 0 {name=p99 lab=VSS}
+T {wide, so that at release m16 alone sets when pd_b rises and the start kick is unchanged} 1520 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1400 0 0 {name=M23 W=0.42 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1820 1370 0 0 {name=p100 lab=GATE_N_STACK}
+C {devices/lab_pin.sym} 1780 1400 0 0 {name=p101 lab=PD_SLOW}
+C {devices/lab_pin.sym} 1820 1430 0 0 {name=p102 lab=VSS}
+C {devices/lab_pin.sym} 1820 1400 0 0 {name=p103 lab=VSS}
+T {long, so that gate_n falls over about 300 ns and m4 kicks core_r only tens of mV below vss} 1820 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1600 0 0 {name=M24 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2420 1570 0 0 {name=p104 lab=CHECK_STACK}
+C {devices/lab_pin.sym} 2380 1600 0 0 {name=p105 lab=PD_SLOW}
+C {devices/lab_pin.sym} 2420 1630 0 0 {name=p106 lab=VSS}
+C {devices/lab_pin.sym} 2420 1600 0 0 {name=p107 lab=VSS}
+T {check falls over tens of ns as pd_slow passes threshold, slowly enough that check_b is not kicked below vss;
+minimum width, so that the node below m20 takes little of check's charge when m20 turns on first} 2420 1630 0 0 0.2 0.2 {}
