@@ -72,8 +72,10 @@ PD high stops the clock at the logic's first gate and resets the logic, so
 RUN and the pump clock are low, HOLD is high and READY is low. The
 amplifier idles with NG at VSS, so the pass device is fully on and VREG sits
 at VDD. pdswitch ties VOUT to VDD and opens the divider, and the bias, the
-comparator and the soft-start resistor are off. PD must be held high until
-VDD is valid.
+comparator and the soft-start resistor are off. The bias cell's own
+power-down pulls wait for a filtered copy of PD, so the cell is off 0.1 to
+0.2 us after PD rises, and a PD pulse much shorter than 0.5 us leaves it
+running. PD must be held high until VDD is valid.
 
 ### Wake
 
