@@ -73,9 +73,9 @@ RUN and the pump clock are low, HOLD is high and READY is low. The
 amplifier idles with NG at VSS, so the pass device is fully on and VREG sits
 at VDD. pdswitch ties VOUT to VDD and opens the divider, and the bias, the
 comparator and the soft-start resistor are off. The bias cell's own
-power-down pulls wait for a filtered copy of PD, so the cell is off 0.1 to
-0.2 us after PD rises, and a PD pulse much shorter than 0.5 us leaves it
-running. PD must be held high until VDD is valid.
+power-down pulls wait for a filtered copy of PD, so BIAS_OK falls 0.08 to
+0.2 us after PD rises (bias_stress, schematic), and a PD pulse much shorter
+than 0.5 us leaves the bias running. PD must be held high until VDD is valid.
 
 ### Wake
 
