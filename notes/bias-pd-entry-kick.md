@@ -15,7 +15,7 @@ R3 and the gate of M21 filter PD into PD_SLOW, which follows PD with a time cons
 Each of the pulls on PD_B, GATE_N and CHECK now has a second device in series, gated by PD_SLOW.
 At PD entry the first device turns on with PD but conducts nothing until PD_SLOW passes threshold some 60 to 200 ns later, and then PD_SLOW's slow ramp closes the path gradually.
 At PD release PD_SLOW is still at VDD, so each path opens with PD exactly as before; PD_SLOW decays afterwards without effect.
-M19 is unchanged: START is already low when PD rises, and PD_B now falls slowly enough for M19 to hold it.
+M19 is unchanged: START is already low when PD rises, and PD_B now falls slowly enough for M19 to hold START.
 
 | device | size (W/L, um) | net | reason |
 |---|---|---|---|
