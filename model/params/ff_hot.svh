@@ -58,7 +58,7 @@ endfunction
 function automatic real table_value(input int name, input int point);
   real values [0:0];
   case (name)
-    BIAS_START_S: begin values[0] = 1.099850e-07; end
+    BIAS_START_S: begin values[0] = 1.078580e-07; end
     SOFTSTART_TAU_S: begin values[0] = 8.677230e-07; end
     STRING_OHM: begin values[0] = 2.124860e+06; end
     EA_OFFSET_V: begin values[0] = 6.803560e-04; end
@@ -80,10 +80,10 @@ function automatic real table_value(input int name, input int point);
     PG_FALL_V: begin values[0] = 2.296390e+00; end
     TIE_OHM: begin values[0] = 6.555193e+03; end
     DIVIDER_TAU_S: begin values[0] = 7.005800e-09; end
-    HOLD_DELAY_S: begin values[0] = 4.967683e-07; end
-    HOLD_SLEW_V_PER_S: begin values[0] = 3.131343e+06; end
-    HOLD_TAU_S: begin values[0] = 4.052041e-07; end
-    HOLD_VREG_RATIO: begin values[0] = 4.900253e-01; end
+    HOLD_DELAY_S: begin values[0] = 4.962719e-07; end
+    HOLD_SLEW_V_PER_S: begin values[0] = 3.131428e+06; end
+    HOLD_TAU_S: begin values[0] = 4.051981e-07; end
+    HOLD_VREG_RATIO: begin values[0] = 4.900267e-01; end
     RATIO + 0: begin values[0] = 5.041890e-01; end
     RATIO + 1: begin values[0] = 5.010320e-01; end
     RATIO + 2: begin values[0] = 4.979170e-01; end

@@ -58,7 +58,7 @@ endfunction
 function automatic real table_value(input int name, input int point);
   real values [0:0];
   case (name)
-    BIAS_START_S: begin values[0] = 2.781230e-07; end
+    BIAS_START_S: begin values[0] = 2.798890e-07; end
     SOFTSTART_TAU_S: begin values[0] = 1.493470e-06; end
     STRING_OHM: begin values[0] = 2.874770e+06; end
     EA_OFFSET_V: begin values[0] = -1.375470e-03; end
@@ -80,10 +80,10 @@ function automatic real table_value(input int name, input int point);
     PG_FALL_V: begin values[0] = 2.296290e+00; end
     TIE_OHM: begin values[0] = 1.000044e+04; end
     DIVIDER_TAU_S: begin values[0] = 8.090100e-09; end
-    HOLD_DELAY_S: begin values[0] = 1.386919e-06; end
-    HOLD_SLEW_V_PER_S: begin values[0] = 1.481474e+06; end
-    HOLD_TAU_S: begin values[0] = 5.985631e-07; end
-    HOLD_VREG_RATIO: begin values[0] = 4.821806e-01; end
+    HOLD_DELAY_S: begin values[0] = 1.385959e-06; end
+    HOLD_SLEW_V_PER_S: begin values[0] = 1.481800e+06; end
+    HOLD_TAU_S: begin values[0] = 5.980213e-07; end
+    HOLD_VREG_RATIO: begin values[0] = 4.821781e-01; end
     RATIO + 0: begin values[0] = 5.041830e-01; end
     RATIO + 1: begin values[0] = 5.010270e-01; end
     RATIO + 2: begin values[0] = 4.979120e-01; end

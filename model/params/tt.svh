@@ -58,7 +58,7 @@ endfunction
 function automatic real table_value(input int name, input int point);
   real values [0:0];
   case (name)
-    BIAS_START_S: begin values[0] = 1.469930e-07; end
+    BIAS_START_S: begin values[0] = 1.470930e-07; end
     SOFTSTART_TAU_S: begin values[0] = 1.155130e-06; end
     STRING_OHM: begin values[0] = 2.499940e+06; end
     EA_OFFSET_V: begin values[0] = -3.602360e-04; end
@@ -80,10 +80,10 @@ function automatic real table_value(input int name, input int point);
     PG_FALL_V: begin values[0] = 2.296190e+00; end
     TIE_OHM: begin values[0] = 7.667500e+03; end
     DIVIDER_TAU_S: begin values[0] = 7.942000e-09; end
-    HOLD_DELAY_S: begin values[0] = 7.160845e-07; end
-    HOLD_SLEW_V_PER_S: begin values[0] = 2.395489e+06; end
-    HOLD_TAU_S: begin values[0] = 4.825673e-07; end
-    HOLD_VREG_RATIO: begin values[0] = 4.886429e-01; end
+    HOLD_DELAY_S: begin values[0] = 7.150012e-07; end
+    HOLD_SLEW_V_PER_S: begin values[0] = 2.395448e+06; end
+    HOLD_TAU_S: begin values[0] = 4.830362e-07; end
+    HOLD_VREG_RATIO: begin values[0] = 4.886180e-01; end
     RATIO + 0: begin values[0] = 5.042020e-01; end
     RATIO + 1: begin values[0] = 5.010440e-01; end
     RATIO + 2: begin values[0] = 4.979240e-01; end
