@@ -1,12 +1,12 @@
 # Trim sweep on the model
 
-These results come from the real-number model (`model/boost.sv`), not from transistors. The model reads its parameters from the table of each process (`model/params/PROCESS_table.svh`), which `make model-tables` made from block runs at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, and interpolates them linearly in temperature and supply between those points. The results were made by `make trim-sweep`, which ran `scripts/trim_sweep.py --transistor tt=8 --transistor ss_cold=8 --transistor ff_hot=8 --transistor-source 'the trim bench at each corner (signoff sim signoff/boost.toml trim --corner CORNER --samples 0, extracted core, other blocks as schematics)' --doc doc/trim_sweep.md --plot doc/trim_sweep.png`, with the tables of commit 24c48c7. The load is 5 uA, and each output is the mean over 2 us, 12 us after PD release.
+These results come from the real-number model (`model/boost.sv`), not from transistors. The model reads its parameters from the table of each process (`model/params/PROCESS_table.svh`), which `make model-tables` made from block runs at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V, and interpolates them linearly in temperature and supply between those points. The results were made by `make trim-sweep`, which ran `scripts/trim_sweep.py --transistor tt=8 --transistor ss_cold=8 --transistor ff_hot=8 --transistor-source 'the trim bench at each corner (signoff sim signoff/boost.toml trim --corner CORNER --samples 0, extracted core, other blocks as schematics)' --doc doc/trim_sweep.md --plot doc/trim_sweep.png`, with the tables of commit cb23ed5. The load is 5 uA, and each output is the mean over 2 us, 12 us after PD release.
 
 ## Code picked at 27 C and 1.8 V
 
 The code is picked by a 4-step binary search from code 8 and a look at the neighbouring code, keeping the code closest to 2.50 V. The error is the worst over 1.62, 1.8 and 1.98 V and -40, -15, 10, 27, 60, 85 C with that code. The last column is the transistors' code for the same process, picked at 27 C and 1.8 V by their trim bench.
 
-Run: model, `make trim-sweep` with the tables of commit 24c48c7.
+Run: model, `make trim-sweep` with the tables of commit cb23ed5.
 
 | process | codes measured, model | code picked, model | VOUT at 27 C, 1.8 V, model (V) | worst error, model (%) | code picked, transistors (trim bench at corner) |
 |---|---|---|---|---|---|
@@ -20,7 +20,7 @@ The transistors' codes were read from the trim bench at each corner (signoff sim
 
 Each row holds the code picked for its process. The slope is the change from -40 to 85 C at 1.8 V over 125 C, against the output at 27 C and 1.8 V.
 
-Run: model, `make trim-sweep` with the tables of commit 24c48c7.
+Run: model, `make trim-sweep` with the tables of commit cb23ed5.
 
 | process | code | VOUT at -40 C, model (V) | VOUT at 27 C, model (V) | VOUT at 85 C, model (V) | slope -40 to 85 C, model (ppm/C) | 1.62 to 1.98 V at 27 C, model (mV) |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ The plot needs matplotlib (Debian's python3-matplotlib), which `.ci/run` does no
 
 Each cell gives the lowest and highest mean output (V) of the code over the three supplies and the six temperatures.
 
-Run: model, `make trim-sweep` with the tables of commit 24c48c7.
+Run: model, `make trim-sweep` with the tables of commit cb23ed5.
 
 | code | tt, model | ss, model | ff, model |
 |---|---|---|---|
@@ -55,4 +55,4 @@ Run: model, `make trim-sweep` with the tables of commit 24c48c7.
 | 14 | 2.5894 to 2.5911 | 2.5885 to 2.5905 | 2.5907 to 2.5929 |
 | 15 | 2.6044 to 2.6061 | 2.6035 to 2.6054 | 2.6056 to 2.6079 |
 
-![VOUT against temperature, model, `make trim-sweep` with the tables of commit 24c48c7](trim_sweep.png)
+![VOUT against temperature, model, `make trim-sweep` with the tables of commit cb23ed5](trim_sweep.png)
