@@ -56,7 +56,7 @@ The rail's largest pair at ff_hot (1.51 V) is across the input pair's tail sink 
 
 After BIAS_OK the floor opens while NG is still at VDD, so VL sags to 0.91 V at tt, 0.80 V at ss_cold and 0.95 V at ff_hot before the loop takes it up; ctrl is held in reset by VL_OK meanwhile, and RUN, HOLD and READY each switched only where the RTL has them switch.
 After the ramp-down in PD, VL is still 0.37 to 0.74 V with VDD at 0 (lowest in that phase), because the floor switch turns off below its threshold.
-The bias cell, which the bench includes but the rail does not change, reaches 2.10 V at tt and 2.24 V at ff_hot at PD entry (its own devices, as in the macro's stress bench).
+The bias cell, which the bench includes but the rail does not change, reaches 2.10 V at tt and 2.24 V at ff_hot at PD entry (its own devices, as in the macro's stress bench), with the cell as it stood before its PD-entry fix (note "Bias: CHECK_B and START kicked below VSS at PD entry"); this bench has not been run with the fixed cell.
 
 ## Not run
 
