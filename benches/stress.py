@@ -126,6 +126,17 @@ def worst_difference(devices, vectors, time, phases):
     return worst, per_phase
 
 
+def worst_by_cell(devices, vectors, time):
+    """Largest terminal difference among the devices of each of the macro's cells (xdut.xbias as bias)."""
+    cells = {}
+    for device in devices:
+        parts = device[0].split(".")
+        if len(parts) < 3:
+            raise BenchError(f"device {device[0]} is not inside a cell of the macro")
+        cells.setdefault(parts[1].removeprefix("x"), []).append(device)
+    return {cell: worst_difference(members, vectors, time, [])[0][0] for cell, members in sorted(cells.items())}
+
+
 def main():
     env = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
     root = os.getcwd()
@@ -173,6 +184,8 @@ def main():
     print(f"stress: worst device {device}, terminals {TERMINALS[pair[0]]}-{TERMINALS[pair[1]]}, "
           f"at {when * 1e6:.3f} us", file=sys.stderr)
     print(f"devices = {len(devices)}")
+    for cell, value in worst_by_cell(devices, vectors, time).items():
+        print(f"vmax_cell_{cell}_v = {value:.4f}")
     pd = vector(vectors, "pd")
     for name, value in run_checks(vectors, time, vdd, pd, pd_release(time, pd, vdd)).items():
         print(f"{name} = {value}")

@@ -3,7 +3,7 @@ import pytest
 
 from conftest import write_raw
 from spicerun import BenchError, read_raw
-from stress import flatten, parse_subcircuits, worst_difference
+from stress import flatten, parse_subcircuits, worst_by_cell, worst_difference
 
 NETLIST = """
 .subckt inner A B VSS
@@ -112,3 +112,17 @@ XR1 A VSS VSS sky130_fd_pr__res_xhigh_po W=0.69 L=100 mult=1 m=1
 def test_instance_line_without_model_fails():
     with pytest.raises(BenchError):
         parse_subcircuits([".subckt cell A\nXM1 w=1\n.ends\n"])
+
+
+def test_worst_by_cell_known_answer_in_both_orders():
+    time, vectors = waves()
+    devices = [("xdut.xbias.xm1", "n", ["a", "b", "0", "0"]), ("xdut.xctrl.x3.x5", "n", ["c", "b", "0", "0"])]
+    for order in (devices, devices[::-1]):
+        worst = worst_by_cell(order, vectors, time)
+        assert worst == {"bias": pytest.approx(1.9), "ctrl": pytest.approx(1.7)}
+
+
+def test_worst_by_cell_fails_outside_a_cell():
+    time, vectors = waves()
+    with pytest.raises(BenchError):
+        worst_by_cell([("xdut", "n", ["a", "b", "0", "0"])], vectors, time)
