@@ -132,11 +132,50 @@ def table(values, spec_dir):
     return "\n".join(lines)
 
 
+def extremes(corner_values, digits):
+    """Minimum, typical (tt) and maximum cells of the datasheet, each extreme with its corners."""
+    present = {corner: value for corner, value in corner_values.items() if value is not None}
+    if set(present) != set(CORNERS):
+        return "", cell(present.get("tt"), digits), ""
+    rounded = {corner: cell(value, digits) for corner, value in present.items()}
+
+    def pick(value):
+        text = cell(value, digits)
+        return f"{text} ({', '.join(c for c in CORNERS if rounded[c] == text)})"
+
+    return pick(min(present.values())), rounded["tt"], pick(max(present.values()))
+
+
+def datasheet(values, spec_dir):
+    """The min, typ, max and samples columns of the datasheet's table, one line for each figure."""
+    lines = ["| figure | min | typ | max | 5 samples at tt |", "|---|---|---|---|---|"]
+    for label, _, source, digits, _, samples in LINES:
+        if source.startswith("loop:"):
+            corner_values = {corner: read_loop(spec_dir, corner).get(source[5:]) for corner in CORNERS}
+        else:
+            if source not in values:
+                raise TableError(f"no row {source} in values.csv")
+            corner_values = {corner: values[source].get(corner) for corner in CORNERS}
+        if corner_values["tt"] is None:
+            raise TableError(f"{source} has no value at tt")
+        spread = ""
+        if samples:
+            found = sample_range(values.get(samples, {}))
+            if found is None:
+                raise TableError(f"row {samples} has no sample")
+            spread = f"{cell(found[0], digits)} to {cell(found[1], digits)}"
+        low, typical, high = extremes(corner_values, digits)
+        lines.append(f"| {label} | {low} | {typical} | {high} | {spread} |")
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec_dir", help="build/signoff/boost/spec of a sign-off run")
+    parser.add_argument("--datasheet", action="store_true", help="minimum, typical and maximum over the corners")
     args = parser.parse_args(argv[1:])
-    print(table(read_values(os.path.join(args.spec_dir, "values.csv")), args.spec_dir))
+    values = read_values(os.path.join(args.spec_dir, "values.csv"))
+    print(datasheet(values, args.spec_dir) if args.datasheet else table(values, args.spec_dir))
 
 
 if __name__ == "__main__":

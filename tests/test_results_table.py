@@ -2,7 +2,7 @@ import os
 
 import pytest
 
-from results_table import LINES, TableError, read_loop, read_values, sample_range, table
+from results_table import LINES, TableError, datasheet, extremes, read_loop, read_values, sample_range, table
 
 
 def write_run(folder, rows, loop_text="fc_1ua_khz = 417.8\nfc_5ua_khz = 635.4\n"):
@@ -79,3 +79,28 @@ def test_garbled_loop_line_fails(tmp_path, text):
     write_run(tmp_path, every_row(), loop_text=text)
     with pytest.raises(TableError):
         read_loop(str(tmp_path), "tt")
+
+
+@pytest.mark.parametrize("values", [{"tt": 4.21, "ss_cold": 4.96, "ff_hot": 3.55},
+                                    {"tt": 4.21, "ss_cold": 3.55, "ff_hot": 4.96}])
+def test_extremes_name_their_corner_in_both_orders(values):
+    low, typical, high = extremes(values, 2)
+    assert typical == "4.21"
+    assert low == f"3.55 ({min(values, key=values.get)})"
+    assert high == f"4.96 ({max(values, key=values.get)})"
+
+
+def test_extremes_name_every_corner_of_a_tie():
+    assert extremes({"tt": 2.502, "ss_cold": 2.505, "ff_hot": 2.502}, 3)[0] == "2.502 (tt, ff_hot)"
+
+
+def test_extremes_of_a_typical_only_figure():
+    assert extremes({"tt": 25.47, "ss_cold": None, "ff_hot": None}, 1) == ("", "25.5", "")
+
+
+def test_datasheet_known_answer(tmp_path):
+    rows = [row for row in every_row() if row[0] != "wake"]
+    rows += [("wake", "tt", 4.2123), ("wake", "ss_cold", 4.9596), ("wake", "ff_hot", 3.5523)]
+    write_run(tmp_path, rows)
+    text = datasheet(read_values(tmp_path / "values.csv"), str(tmp_path))
+    assert "| 3.55 (ff_hot) | 4.21 | 4.96 (ss_cold) |  |" in text

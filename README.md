@@ -50,17 +50,18 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/boost.toml`
-that `.ci/run` made in a clean clone of commit faea872, read from
-`build/signoff/boost/spec/values.csv` and the benches' logs. The blocks are
-simulated as schematics, except the drawn core (drivers, doubler and pass
-device), which is simulated as its extracted layout (capacitance only). The
-rows not met or not built are listed with their reasons in `signoff/pending`.
+that `.ci/run` made in a clean clone of commit 5a48345, and the table was
+printed from its results by `scripts/results_table.py build/signoff/boost/spec`.
+The blocks are simulated as schematics, except the drawn core (drivers,
+doubler and pass device), which is simulated as its extracted layout
+(capacitance only). The rows not met or not built are listed with their
+reasons in `signoff/pending`.
 
 | figure | limit | tt | ss_cold | ff_hot | 5 samples at tt | bench |
 |---|---|---|---|---|---|---|
-| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.028 | 0.095 | 0.039 | 0.435 to 1.151 | regulate |
-| trimmed error across supply and temperature (%) | 2 | 0.079 | 0.187 | 0.062 | 0.088 to 0.185 | trim |
-| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.76 | 2.91 | 1.54 |  | ripple |
+| output error at code 8 (%) | 2 at tt, 4.5 (stretch 3) | 0.028 | 0.095 | 0.040 | 0.293 to 0.810 | regulate |
+| trimmed error across supply and temperature (%) | 2 | 0.079 | 0.187 | 0.062 | 0.136 to 0.347 | trim |
+| ripple at 5 uA (mV peak to peak) | 20 (stretch 10) | 1.76 | 2.91 | 1.52 |  | ripple |
 | wake-up, PD release to VOUT within 2% with READY high (us) | 10 | 4.21 | 4.96 | 3.55 |  | wake |
 | VOUT peak at wake (V) | 2.55 (project) | 2.502 | 2.505 | 2.502 |  | wake |
 | load step 1 to 5 uA, undershoot (mV) | 80 | 23.4 | 21.5 | 24.4 |  | load |
@@ -69,24 +70,25 @@ rows not met or not built are listed with their reasons in `signoff/pending`.
 | input current with the 5 uA load (uA) | 70 | 25.5 |  |  |  | iq |
 | power-down current, VDD and VREF (nA) | 200 | 40.3 |  |  |  | ipd |
 | largest voltage on a 1.8 V device (V) | 1.98 | 2.27 | 2.02 | 2.36 |  | stress (missed, pending) |
-| largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.30 | 0.07 |  | stress |
+| largest VREG - VDD (V) | 0.4 (project) | 0.18 | 0.31 | 0.07 |  | stress |
 | READY rising threshold (% of 2.50 V) | 95 to 97 | 95.99 | 96.01 | 95.96 | 95.72 to 96.41 | pg |
 | READY falling threshold (% of 2.50 V) | 91 to 93 | 91.97 | 91.98 | 91.96 | 91.72 to 92.38 | pg |
-| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.5 | 65.7 | 63.5 |  | loop |
-| loop crossover at 1 uA (kHz) | 300 (plan) | 407 | 436 | 418 | | loop |
-| loop crossover at 5 uA (kHz) | 1000 (plan) | 649 | 684 | 635 | | loop |
+| loop phase margin, worse of 1 uA and 5 uA (deg) | 45 | 66.5 | 65.7 | 63.4 |  | loop |
+| loop crossover at 1 uA (kHz) | 300 (plan) | 409 | 435 | 418 |  | loop |
+| loop crossover at 5 uA (kHz) | 1000 (plan) | 649 | 683 | 638 |  | loop |
 | bias start-up (us) | 2 | 0.45 | 1.23 | 0.39 |  | startup |
 | logic edges against the RTL on transistors, errors | 0 (project) | 0 | 0 | 0 |  | ctrl |
 | logic bench failures (RTL, gates and model, Icarus) | 0 | 0 |  |  |  | logic |
 | model wake-up against the transistors (%) | 20 | 7.17 | 8.86 | 5.17 |  | model (model against the transistors) |
-| routed logic, worst setup slack of slow and fast (ns) | 0 | 8.361 | | | | flow (no corner) |
-| routed logic, worst hold slack of slow and fast (ns) | 0 | 0.005 | | | | flow (no corner) |
-| routed logic, routing and DRC violations | 0 | 0 | | | | flow (no corner) |
-| routed logic, cells that differ from the simulated netlist | 0 (project) | 0 | | | | flow (no corner) |
+| model table against the corner's own block runs (%) | 1 (project) | 0.00 | 0.00 | 0.00 |  | model |
+| routed logic, worst setup slack of slow and fast (ns) | 0 | 8.361 |  |  |  | flow (no corner) |
+| routed logic, worst hold slack of slow and fast (ns) | 0 | 0.005 |  |  |  | flow (no corner) |
+| routed logic, routing and DRC violations | 0 | 0 |  |  |  | flow (no corner) |
+| routed logic, cells that differ from the simulated netlist | 0 (project) | 0 |  |  |  | flow (no corner) |
 
 The steady-state figures are read over 11.5 to 13.5 us, after the wake has
 ended at every corner, and each bench prints the drift over its window (at
-most 0.87 mV, the shared run of regulate, ripple and wake at ss_cold). The loop bench reads its tones over 16 to 21 us at 1 uA and
+most 0.86 mV, the shared run of regulate, ripple and wake at ss_cold). The loop bench reads its tones over 16 to 21 us at 1 uA and
 27 to 32 us at 5 uA. No bench saw RUN fall while PD was low. With the
 extracted core the loop's crossover at 1 uA is higher than with the core's
 schematic, because the wiring of the plates and drivers adds about 2.4 uA of
@@ -103,8 +105,20 @@ the runs in which that count is not 18 or 19, held at 0 by a project row.
 The regulate, ripple, iq and wake benches and the trim bench's centre-code
 run read one shared run at code 8 and 5 uA for each corner and mismatch
 sample (`benches/spicerun.py`).
-That run took 5022 s of wall time on 8 cores and 517 CPU-minutes, against the
-aim of 30 minutes and 200 CPU-minutes (pending, `ci-time`).
+That run took 2712 s of wall time on 8 cores and 262 CPU-minutes, against
+the aim of 30 minutes and 200 CPU-minutes (pending, `ci-time`).
+
+The overvoltage row is missed in the logic's kit cells, whose stack and latch
+nodes are kicked about 0.45 V past a rail by their own edges. The stress bench
+also prints the worst terminal pair of each cell. Outside the logic every cell
+stays within 1.98 V at tt and ss_cold, and at ff_hot, where VDD is itself
+1.98 V, the analog cells pass it by 5 to 131 mV on the PD-release and wake
+edges. A regulated 1.40 V rail for the logic with level shifters
+(`cells/logicrail.sch`, `cells/clockgate.sch`, `cells/levelshift_up.sch`,
+`cells/levelshift_down.sch`) is built and run at block level only
+(`benches/logic_rail.toml`, note "Logic rail, third attempt at block
+level"), where the logic's devices stay at or below 1.833 V, and it is not
+in the macro yet.
 
 The datasheet, `doc/datasheet.md`, gives the pins, the operation, the
 electrical characteristics as minimum, typical and maximum over the corners,
@@ -130,14 +144,12 @@ at 27 C and 1.8 V by a four-step binary search and a look at the neighbour,
 then all 16 codes against temperature at 1.62, 1.8 and 1.98 V
 (`doc/trim_sweep.md`).
 
-The tables were made on commit 77fe007 and rewritten with the same values on
-commit 24c48c7, and the generator wrote them again unchanged from block runs
-of commit 5f2774a (runs `model-tables-tt` and `model-tables-ss-ff`). The
-model bench, run outside CI at tt and ff_hot on commit 24c48c7 and at
-ss_cold on commit 058fa5c (runs `model-tt-ci`, `model-ff_hot-ci` and
-`model-ss_cold-ci`, model against schematic blocks and extracted core), read
-`model_table` at 0% and `model_wake` at 7.17, 8.86 and 5.17% at tt, ss_cold
-and ff_hot. With these tables the trim sweep picks code 8 for every
+The tables were made on commit 77fe007 and made again on commit cb23ed5,
+after the bias cell's power-down fix moved its start by up to 1.9% at ff_hot,
+which `model_table` caught. In the clean-clone sign-off run of commit
+5a48345 the model bench read `model_table` at 0% and `model_wake` at 7.17,
+8.86 and 5.17% at tt, ss_cold and ff_hot (model against schematic blocks and
+extracted core). With these tables the trim sweep picks code 8 for every
 process, and its output rises by +5.1, +5.6 and +6.8 ppm/C from -40 to 85 C
 at 1.8 V for tt, ss and ff (model, `make trim-sweep`).
 

@@ -109,7 +109,9 @@ highest of the three corners, each with its corner. Where a row has five
 mismatch samples at tt (fixed seeds), their range is given too.
 
 The figures come from the whole sign-off run (`signoff run
-signoff/boost.toml`) that `.ci/run` made in a clean clone of commit b6767f9.
+signoff/boost.toml`) that `.ci/run` made in a clean clone of commit 5a48345,
+and the minimum, typical, maximum and sample columns were printed from its
+results by `scripts/results_table.py --datasheet build/signoff/boost/spec`.
 In the view column, "schematic, extracted core" means that the blocks are
 simulated as their schematics and the drawn core as its extracted layout,
 with capacitance only. Only the last row comes from the real-number model,
@@ -117,42 +119,48 @@ which it compares with the transistors' wake.
 
 | parameter | min | typ | max | 5 samples at tt | limit | unit | bench | view | status |
 |---|---|---|---|---|---|---|---|---|---|
-| output error at code 8 | 0.029 (tt) | 0.029 | 0.095 (ss_cold) | 0.42 to 1.15 | 2 at tt, 4.5 (stretch 3) | % | regulate | schematic, extracted core | met |
-| trimmed error across supply and temperature | 0.062 (ff_hot) | 0.079 | 0.187 (ss_cold) | 0.088 to 0.185 | 2 | % | trim | schematic, extracted core | met |
-| ripple at 5 uA, peak to peak | 1.46 (ff_hot) | 1.73 | 2.93 (ss_cold) | | 20 (stretch 10) | mV | ripple | schematic, extracted core | met |
+| output error at code 8 | 0.028 (tt) | 0.028 | 0.095 (ss_cold) | 0.293 to 0.810 | 2 at tt, 4.5 (stretch 3) | % | regulate | schematic, extracted core | met |
+| trimmed error across supply and temperature | 0.062 (ff_hot) | 0.079 | 0.187 (ss_cold) | 0.136 to 0.347 | 2 | % | trim | schematic, extracted core | met |
+| ripple at 5 uA, peak to peak | 1.52 (ff_hot) | 1.76 | 2.91 (ss_cold) | | 20 (stretch 10) | mV | ripple | schematic, extracted core | met |
 | wake-up, PD release to VOUT within 2% with READY high | 3.55 (ff_hot) | 4.21 | 4.96 (ss_cold) | | 10 | us | wake | schematic, extracted core | met |
 | VOUT peak at wake | 2.502 (tt, ff_hot) | 2.502 | 2.505 (ss_cold) | | 2.55 (project) | V | wake | schematic, extracted core | met |
-| load step 1 to 5 uA, undershoot | 21.5 (ss_cold) | 23.3 | 24.4 (ff_hot) | | 80 | mV | load | schematic, extracted core | met |
-| load step, overshoot on recovery | 0.22 (ff_hot) | 0.38 | 0.46 (ss_cold) | | 20 | mV | load | schematic, extracted core | met |
+| load step 1 to 5 uA, undershoot | 21.5 (ss_cold) | 23.4 | 24.4 (ff_hot) | | 80 | mV | load | schematic, extracted core | met |
+| load step, overshoot on recovery | 0.23 (ff_hot) | 0.39 | 0.46 (ss_cold) | | 20 | mV | load | schematic, extracted core | met |
 | load step, settling to 10 mV | 0.96 (ss_cold) | 1.45 | 1.45 (tt) | | 5 | us | load | schematic, extracted core | met |
 | input current with the 5 uA load, tt only | | 25.5 | | | 70 | uA | iq | schematic, extracted core | met |
 | power-down current, VDD and VREF, no load, tt only | | 40.3 | | | 200 | nA | ipd | schematic, extracted core | met |
 | largest voltage across a 1.8 V device | 2.02 (ss_cold) | 2.27 | 2.36 (ff_hot) | | 1.98 | V | stress | schematic, extracted core | **not met** |
-| largest VREG - VDD | 0.07 (ff_hot) | 0.18 | 0.30 (ss_cold) | | 0.4 (project) | V | stress | schematic, extracted core | met |
-| READY rising threshold | 95.96 (ff_hot) | 96.00 | 96.01 (ss_cold) | 95.72 to 96.41 | 95 to 97 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
+| largest VREG - VDD | 0.07 (ff_hot) | 0.18 | 0.31 (ss_cold) | | 0.4 (project) | V | stress | schematic, extracted core | met |
+| READY rising threshold | 95.96 (ff_hot) | 95.99 | 96.01 (ss_cold) | 95.72 to 96.41 | 95 to 97 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
 | READY falling threshold | 91.96 (ff_hot) | 91.97 | 91.98 (ss_cold) | 91.72 to 92.38 | 91 to 93 | % of 2.50 V | pg | schematic (divider and pgcomp) | met |
-| loop phase margin, worse of 1 uA and 5 uA | 64.5 (ff_hot) | 66.7 | 66.7 (tt) | | 45 min | deg | loop | schematic, extracted core | met |
-| loop crossover at 1 uA | 407 (tt) | 407 | 437 (ss_cold) | | 300 min (plan) | kHz | loop | schematic, extracted core | met |
-| loop crossover at 5 uA | 636 (ff_hot) | 646 | 683 (ss_cold) | | 1000 max (plan) | kHz | loop | schematic, extracted core | met |
+| loop phase margin, worse of 1 uA and 5 uA | 63.4 (ff_hot) | 66.5 | 66.5 (tt) | | 45 min | deg | loop | schematic, extracted core | met |
+| loop crossover at 1 uA | 409 (tt) | 409 | 435 (ss_cold) | | 300 min (plan) | kHz | loop | schematic, extracted core | met |
+| loop crossover at 5 uA | 638 (ff_hot) | 649 | 683 (ss_cold) | | 1000 max (plan) | kHz | loop | schematic, extracted core | met |
 | bias start-up | 0.39 (ff_hot) | 0.45 | 1.23 (ss_cold) | | 2 | us | startup | schematic (bias) | met |
 | logic edges on transistors against the RTL, errors | 0 | 0 | 0 | | 0 (project) | | ctrl | kit cells as transistors | met |
 | logic bench failures, RTL, gates and the logic around the model | | 0 | | | 0 | | logic | Icarus, no corner | met |
-| model wake-up against the transistors | 5.20 (ff_hot) | 7.19 | 8.88 (ss_cold) | | 20 | % | model | model against schematic, extracted core | met |
+| model wake-up against the transistors | 5.17 (ff_hot) | 7.17 | 8.86 (ss_cold) | | 20 | % | model | model against schematic, extracted core | met |
 
 The overvoltage row is not met. The largest differences are on internal
 nodes of the kit's standard cells in the logic, which run on VDD. Their stack
 and latch nodes are kicked about 0.45 V past a rail by their own input and
-clock edges (2.27 V at tt). The analog cells peak at 2.15 V at tt, in the
-bias cell at PD entry. A regulated logic rail of 1.40 V, built as cells and
+clock edges (2.27 V at tt). Outside the logic, every cell stays within
+1.98 V at tt (at most 1.938 V, pgcomp at PD release) and at ss_cold
+(1.780 V). At ff_hot, where VDD is itself 1.98 V, each analog cell passes it
+by 5 to 131 mV on the PD-release and wake edges (pgcomp 2.111 V, bias
+2.077 V, the amplifier 2.050 V), as the stress bench prints for each cell.
+The bias cell's kick at PD entry, 2.15 V at tt before, is fixed by letting its
+power-down pulls wait for a slow copy of PD (note "Bias: CHECK_B and START
+kicked below VSS at PD entry"). A regulated logic rail of 1.40 V, built as cells and
 run at block level only (note "Logic rail, third attempt at block level",
 `benches/logic_rail.toml` on commit b788db9, schematic), keeps the logic's
 devices at 1.833 V at tt, 1.782 V at ss_cold and 1.766 V at ff_hot. It is not
-in the macro yet, and the bias cell's own kick at PD entry (2.10 V at tt and
-2.24 V at ff_hot in the same bench) is outside it.
+in the macro yet.
 
 The wake and load rows were run again for the plots below, at commit
-4a9d981, whose circuits are this revision's but whose solver options left
-trtol at its default (the sign-off run above used trtol=50), with
+4a9d981, whose circuits are this revision's apart from the bias cell's
+power-down fix, which leaves PD release unchanged, and whose solver options
+left trtol at its default (the sign-off run above used trtol=30), with
 
     signoff sim signoff/boost.toml wake --corner tt,ss_cold,ff_hot --samples 0
     signoff sim signoff/boost.toml load --corner tt --samples 0
@@ -210,14 +218,15 @@ and 1.98 V for each process (`doc/trim_sweep.md`). It picks code 8 for every
 process, and at that code the output rises from -40 to 85 C at 1.8 V by
 +5.1, +5.6 and +6.8 ppm/C for tt, ss and ff and stays within 0.116% of
 2.50 V over supply and temperature (model, `make trim-sweep` with the tables
-of commit 24c48c7).
+of commit cb23ed5).
 
 ![trim sweep against temperature, model](trim_sweep.png)
 
 ## Logic implementation
 
 The figures in this section come from the flow bench of the clean-clone
-`.ci/run` of commit 87e3e43 (`build/flow`).
+`.ci/run` of commit 5a48345 (`build/flow`), and they are the same as in the
+runs of the earlier commits since the logic last changed.
 
 The controller is placed and routed by the PDK's stock OpenROAD flow for
 sky130hd, run by `make flow`. The flow starts from the project's own gate
@@ -306,12 +315,12 @@ described in `doc/model.md`. It reads its parameters from a table for each
 process, made by `make model-tables` from block runs at -40, 27 and 85 C and
 at 1.62, 1.8 and 1.98 V, linearly between them, and the model bench takes
 the parameters at each corner from its own block runs. In the sign-off run
-above, its wake-up time differed from the transistors' by 7.19% at tt, 8.88%
-at ss_cold and 5.20% at ff_hot (limit 20%). That run predates the tables.
-The model bench on commits 24c48c7 (tt and ff_hot) and 058fa5c (ss_cold),
-run outside CI, held each table to its corner's own block runs with a
-difference of 0% (`model_table`, limit 1%) and gave wake-up differences of
-7.17%, 8.86% and 5.17% (model against schematic blocks and extracted core).
+above, its wake-up time differed from the transistors' by 7.17% at tt, 8.86%
+at ss_cold and 5.17% at ff_hot (limit 20%, model against schematic blocks
+and extracted core), and each table matched its corner's own block runs with
+a difference of 0% (`model_table`, limit 1%). The tables were made again on
+commit cb23ed5, after the bias cell's power-down fix moved its start by up to
+1.9% at ff_hot, which `model_table` had caught.
 
 ## Open items
 
