@@ -9,6 +9,7 @@ Three changes have cut the cost of a macro run, each recorded in its own note.
 | 3 | one shared run per corner and sample for regulate, ripple, iq, wake and the trim bench's centre code | 31 runs instead of about 47 | the same note, last section |
 
 The clean-clone run of commit 87e3e43, alone on this 8-core machine, still took 90 minutes and 555 CPU-minutes.
+The clean-clone run of commit 5a48345 took 45 minutes (2712 s) and 262 CPU-minutes on another 8-core machine, which ran the shared 13.5 us regulate deck at tt (the run's own deck, `ngspice -b` on one thread under `/usr/bin/time`) in 233 CPU-s against the 408 CPU-s measured for that deck before, so the drop comes from the machine and not from the design; both runs miss the budget.
 
 ## Why the budget is out of reach with this loop
 
