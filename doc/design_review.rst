@@ -499,6 +499,99 @@ ctrl's edges (RUN, HOLD, CK_RUN and READY) match the RTL (the note "Logic
 rail, third attempt at block level"). It is not in the macro, so the
 overstress row stays pending (``logic-rail``).
 
+Third logic rail in the macro (review of its integration)
+---------------------------------------------------------
+
+Before the third attempt went into the macro, a reviewer who had no part in
+it was given the specification, the kit notes and the plan of the change
+(the design and integration sections of the note "Logic rail, third attempt
+at block level", without its figures). The reviewer put the rail, the clock
+gate and the six shifters into a copy of the top level, gave the rail a bias
+branch of its own (a copy of the IBN_CMP output device), and ran the macro
+fixture at code 8 and 5 uA with the kit's corner headers, on the core's
+schematic rather than its extracted layout, at commit 171e909 (before the
+bias cell's power-down fix). The change was not adopted, and the rows below
+stand open in ``signoff/pending`` (``logic-rail``). Every figure is the
+reviewer's run of its own decks, schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - At ss_cold the wake grows from 5.15 to 8.23 us (3.1 us, against the
+       plan's 1.8 us). BIAS_OK opens the floor switch while NG is still at
+       VDD, so VL sags from 1.20 to 0.79 V and VL_OK comes 1.91 us after
+       BIAS_OK; RUN to READY also takes 4.20 against 3.10 us. The trim
+       bench's first crossing window at 1.62 V and -40 C then opens before
+       READY (9.21 us), and the steady and load windows drift 4.43 and
+       20.6 mV against 1 mV.
+     - blocking
+     - None yet. Hand VL from the floor switch to the pass device without a
+       sag (the switch kept on until NG has come down, or more tail current
+       until VL_OK), or windows tied to each corner's wake.
+     - the reviewer's decks ``steady_vl_ss_cold``, ``load_vl_ss_cold`` and
+       ``macro_wake_ss_cold_long``; listed pending (``logic-rail``)
+   * - V2
+     - Every macro bench counts clocks from the macro's BIAS_OK to RUN and
+       accepts 18 or 19. With the rail the count is 30 at tt, 37 at ss_cold
+       and 27 at ff_hot, so ``count_errors`` fails on the eight benches that
+       read it.
+     - moderate
+     - None yet. Count from ctrl's own enable input (BIAS_OK and VL_OK).
+     - the reviewer's ``macro_wake`` decks with ``clocks.py``; listed
+       pending (``logic-rail``)
+   * - V3
+     - After a supply ramp from 0 V in 2 us with PD low at ss_cold, VL is
+       0.79 V at BIAS_OK and dips to 0.63 V. The HOLD up-shifter keeps its
+       random power-up state, so HOLD stays low until 3.24 us and VOUT is not
+       tied to VDD (0.52 to 0.66 V, 1.51 V by RUN).
+     - minor
+     - None yet. A defined power-up state for each up-shifter.
+     - the reviewer's deck ``macro_ramp_pd_low_ss_cold``; listed pending
+       (``logic-rail``)
+   * - V4
+     - At PD entry the floor switch dumps about 2 pC of VL into VREF (29.8,
+       35.1 and 23.1 uA peaks at tt, ff_hot and ss_cold, VREF up 3.5 mV
+       through the benches' 100 ohm), and in PD ctrl's leakage (2.5 nA at
+       ff_hot) comes from VREF.
+     - minor
+     - None yet. A series resistor in the switch, or the reference's sink
+       current stated in the pins table.
+     - the reviewer's ``macro_wake`` decks; listed pending (``logic-rail``)
+   * - V5
+     - With the rail, ctrl's worst device falls from 2.360 to 1.763 V at
+       ff_hot, but the row still fails: the bias cell's XM11 reaches 2.261 V
+       at PD entry, pgcomp's XM15 2.111 V and the bias's XM5 2.070 V at PD
+       release, the divider's XM57 2.011 V at ramp-down and the rail's own
+       bias branch 2.069 V at PD release.
+     - blocking for the change's purpose
+     - The bias cell's kick at PD entry is fixed since (note "Bias: CHECK_B
+       and START kicked below VSS at PD entry"); its PD-release peak and
+       those of pgcomp and the divider at ff_hot are open.
+     - the reviewer's ``stress_vl_ff_hot`` deck; the stress bench, which
+       prints each cell's worst pair; listed pending
+       (``boost:spec:overstress``)
+
+The reviewer also worked cases that held: with ctrl switching, VL ripples 8.4
+to 9.5 mV above 1.390 V and VL_OK never fell; VREG minus CK_RUN stayed
+within 0.23 V in the macro runs, and the drivers' first inverter draws up to
+27.3 uA at ff_hot only if VREG reached VDD with CK_RUN high, which no run
+showed; RUN falls and HOLD rises 3.9 to 9.1 ns after PD entry with no CK_RUN
+edge in PD; a supply step from 1.62 to 1.98 V in 1 us lifts VL to 1.530 V at
+ss and -40 C with ctrl's worst device at 1.883 V; VDD draws 33.7 uA in run
+at tt against 22.6 uA without the rail, and 8 nA in PD; and the rail needs
+its own bias branch, because sharing IBN_CMP leaves pgcomp 177 nA and the
+rail 76 nA. Not run by the review: the extracted core, mismatch (the VL_OK
+comparator's margin of about 70 mV), the trim bench with its picked code,
+the loop bench, the stress scenario at tt and ss_cold, and races inside ctrl
+on VL.
+
 Earlier project reviews
 -----------------------
 

@@ -66,3 +66,12 @@ Mismatch samples, the extracted view (there is no layout), the loop with ctrl's 
 
 The macro would need the rail's own current from the bias cell (the bench borrows IBN_CMP, which pgcomp takes in the macro), the four cells placed with VL routed to ctrl, the drivers' first inverter checked against CK_RUN at VL level over VREG's whole range, and every macro bench run again.
 Its cost is about 8.1 uA of VDD current in run at tt (rail alone, no load, operating point), against 25.5 uA of input current today and a 70 uA limit, 0.5 nA in PD at tt, 1.2 us more wake at tt and 1.8 us at ss_cold (VL_OK after BIAS_OK; the wake is 4.96 us at ss_cold against 10 us), and the area of a 400 um^2 MIM capacitor and 1200 um^2 of MOS capacitance.
+
+## Review of the integration
+
+A reviewer with no part in the design put the rail, clock gate and shifters into a copy of the top level (design review V1 to V5, reviewer's own decks, schematic core, commit 171e909) and found that the block-level cases do not carry over.
+At ss_cold the floor switch opens at BIAS_OK while NG is still at VDD, so VL sags to 0.79 V before the pass device takes over; VL_OK then comes 1.91 us after BIAS_OK, and the wake grows from 5.15 to 8.23 us, which puts the trim, steady and load windows inside the output's tail.
+The benches' clock count from the macro's BIAS_OK reads 27 to 37, because ctrl now starts from VL_OK.
+The HOLD up-shifter has no defined power-up state, and after a supply ramp with PD low at ss_cold HOLD stays low until 3.24 us.
+At ff_hot the overstress row still fails outside ctrl (bias, pgcomp, divider and the rail's bias branch, 2.01 to 2.26 V).
+The change is not adopted. A hand-over from the floor switch to the pass device without the sag, the count from ctrl's own enable, a power-up state in each up-shifter, and the analog cells' edges at ff_hot come before a fourth attempt.
