@@ -52,6 +52,9 @@ level to VREF, so VOUT rises from VDD to 2.50 V without overshoot.
 Every figure below comes from the whole `signoff run signoff/boost.toml`
 that `.ci/run` made in a clean clone of commit 5a48345, and the table was
 printed from its results by `scripts/results_table.py build/signoff/boost/spec`.
+The clean-clone run of commit f3dfb3c, which adds documents and the stress
+bench's figure for each cell, gave the same values in 2655 s and 273
+CPU-minutes.
 The blocks are simulated as schematics, except the drawn core (drivers,
 doubler and pass device), which is simulated as its extracted layout
 (capacitance only). The rows not met or not built are listed with their
