@@ -1,17 +1,12 @@
 """The bias cell alone through power-up in PD, PD release, steady state and PD entry, with its startup loads."""
 
-import itertools
 import os
 import sys
-
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import crossings, mean, vector  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
-from stress import flatten, parse_subcircuits  # noqa: E402
-
-TERMINALS = "dgsb"
+from stress import device_peaks, flatten, parse_subcircuits, worst_of  # noqa: E402
 
 # times in us
 RAMP = 2.0
@@ -66,44 +61,6 @@ write {raw}
 """
 
 
-def device_peaks(devices, vectors, time, phases):
-    """Largest terminal difference of each device in each phase, as (volts, terminal pair, time)."""
-    zero = np.zeros_like(time)
-    masks = []
-    for phase, start, stop in phases:
-        inside = np.nonzero((time >= start * 1e-6) & (time <= stop * 1e-6))[0]
-        if inside.size == 0:
-            raise BenchError(f"no time points in phase {phase}")
-        masks.append((phase, inside))
-    peaks = {}
-    for name, _, nodes in devices:
-        waves = [zero if node == "0" else vector(vectors, node) for node in nodes]
-        for phase, inside in masks:
-            best = (-1.0, "", 0.0)
-            for (i, a), (j, b) in itertools.combinations(enumerate(waves), 2):
-                difference = np.abs(a[inside] - b[inside])
-                peak = int(np.argmax(difference))
-                if difference[peak] > best[0]:
-                    best = (float(difference[peak]), TERMINALS[i] + "-" + TERMINALS[j], float(time[inside[peak]]))
-            peaks[(name, phase)] = best
-    if not peaks:
-        raise BenchError("no 1.8 V device found")
-    return peaks
-
-
-def worst_of(peaks, phase=None):
-    """The largest entry of device_peaks, over one phase or all; ties go to the first device by name."""
-    chosen = None
-    for (name, key_phase), (value, pair, when) in sorted(peaks.items()):
-        if phase is not None and key_phase != phase:
-            continue
-        if chosen is None or value > chosen[0]:
-            chosen = (value, name, pair, when)
-    if chosen is None:
-        raise BenchError(f"no device peaks for phase {phase}")
-    return chosen
-
-
 def edge_delay(time, cause, effect, level, cause_rising, effect_rising, after):
     """Time from cause's first crossing of level after `after` to effect's next crossing in its own sense."""
     starts = crossings(time, cause - level, 0.0, rising=cause_rising)
@@ -143,7 +100,7 @@ def main():
     if time[-1] < STOP * 1e-6 * (1 - 1e-6):
         raise BenchError(f"the run stopped at {time[-1] * 1e6:.3f} us")
 
-    peaks = device_peaks(devices, vectors, time, PHASES)
+    peaks = device_peaks(devices, vectors, time, [(phase, start * 1e-6, stop * 1e-6) for phase, start, stop in PHASES])
     for phase, _, _ in PHASES:
         value, name, pair, when = worst_of(peaks, phase)
         print(f"vmax_{phase}_v = {value:.4f}")

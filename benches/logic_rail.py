@@ -1,6 +1,5 @@
 """ctrl's kit cells on the logic rail VL with the rail, the clock gate and the shifters, at block level."""
 
-import itertools
 import os
 import sys
 
@@ -9,10 +8,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import WAKE_CLOCKS, crossings, mean, vector  # noqa: E402
 from spicerun import BenchError, environment, read_raw, run_ngspice  # noqa: E402
-from stress import flatten, parse_subcircuits  # noqa: E402
+from stress import device_peaks, flatten, parse_subcircuits  # noqa: E402
 
 CELLS = ("bias", "logicrail", "clockgate", "levelshift_down", "levelshift_up", "ctrl")
-TERMINALS = "dgsb"
 
 # times in us
 RAMP_UP = (0.0, 2.0)
@@ -207,20 +205,12 @@ def devices_of(paths, netlist):
 
 def worst_per_phase(devices, vectors, time, phases):
     """Largest terminal difference per phase and group, with the device and its terminals."""
-    zero = np.zeros_like(time)
-    masks = [(name, (time >= start * 1e-6) & (time <= stop * 1e-6)) for name, start, stop in phases]
+    peaks = device_peaks(devices, vectors, time, [(phase, start * 1e-6, stop * 1e-6) for phase, start, stop in phases])
     worst = {}
-    for name, model, nodes in devices:
+    for (name, phase), (value, pair, when) in sorted(peaks.items()):
         group = next(g for g, prefixes in GROUPS.items() if name.split(".")[0] in prefixes)
-        waves = [zero if node == "0" else vector(vectors, node) for node in nodes]
-        for (i, a), (j, b) in itertools.combinations(enumerate(waves), 2):
-            difference = np.abs(a - b)
-            for phase, mask in masks:
-                inside = np.nonzero(mask)[0]
-                peak = inside[int(np.argmax(difference[inside]))]
-                key = (phase, group)
-                if difference[peak] > worst.get(key, (-1.0,))[0]:
-                    worst[key] = (float(difference[peak]), name, TERMINALS[i] + TERMINALS[j], float(time[peak]))
+        if value > worst.get((phase, group), (-1.0,))[0]:
+            worst[(phase, group)] = (value, name, pair, when)
     return worst
 
 

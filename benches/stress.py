@@ -126,15 +126,55 @@ def worst_difference(devices, vectors, time, phases):
     return worst, per_phase
 
 
+def device_peaks(devices, vectors, time, phases):
+    """Largest terminal difference of each device in each phase (start and stop in s), as (volts, pair, time)."""
+    zero = np.zeros_like(time)
+    windows = []
+    for phase, start, stop in phases:
+        inside = np.nonzero((time >= start) & (time <= stop))[0]
+        if inside.size == 0:
+            raise BenchError(f"no time points in phase {phase}")
+        windows.append((phase, inside))
+    peaks = {}
+    for name, _, nodes in devices:
+        waves = [zero if node == "0" else vector(vectors, node) for node in nodes]
+        for phase, inside in windows:
+            best = (-1.0, "", 0.0)
+            for (i, a), (j, b) in itertools.combinations(enumerate(waves), 2):
+                difference = np.abs(a[inside] - b[inside])
+                peak = int(np.argmax(difference))
+                if difference[peak] > best[0]:
+                    best = (float(difference[peak]), TERMINALS[i] + "-" + TERMINALS[j], float(time[inside[peak]]))
+            peaks[(name, phase)] = best
+    if not peaks:
+        raise BenchError("no 1.8 V device found")
+    return peaks
+
+
+def worst_of(peaks, phase=None):
+    """The largest entry of device_peaks, over one phase or all; ties go to the first device by name."""
+    chosen = None
+    for (name, key_phase), (value, pair, when) in sorted(peaks.items()):
+        if phase is not None and key_phase != phase:
+            continue
+        if chosen is None or value > chosen[0]:
+            chosen = (value, name, pair, when)
+    if chosen is None:
+        raise BenchError(f"no device peaks for phase {phase}")
+    return chosen
+
+
 def worst_by_cell(devices, vectors, time):
     """Largest terminal difference among the devices of each of the macro's cells (xdut.xbias as bias)."""
-    cells = {}
     for device in devices:
-        parts = device[0].split(".")
-        if len(parts) < 3:
+        if len(device[0].split(".")) < 3:
             raise BenchError(f"device {device[0]} is not inside a cell of the macro")
-        cells.setdefault(parts[1].removeprefix("x"), []).append(device)
-    return {cell: worst_difference(members, vectors, time, [])[0][0] for cell, members in sorted(cells.items())}
+    peaks = device_peaks(devices, vectors, time, [("run", time[0], time[-1])])
+    worst = {}
+    for (name, _), (value, _, _) in peaks.items():
+        cell = name.split(".")[1].removeprefix("x")
+        worst[cell] = max(worst.get(cell, -1.0), value)
+    return dict(sorted(worst.items()))
 
 
 def main():

@@ -1,10 +1,11 @@
 import numpy as np
 import pytest
 
-from bias_stress import device_peaks, edge_delay, worst_of
+from bias_stress import edge_delay
+from stress import device_peaks, worst_of
 from spicerun import BenchError
 
-PHASES = [("release", 0.0, 1.0), ("entry", 1.5, 3.0)]
+PHASES = [("release", 0.0, 1.0e-6), ("entry", 1.5e-6, 3.0e-6)]
 
 
 def waves():
@@ -44,7 +45,7 @@ def test_device_peaks_fails_on_a_missing_node_or_an_empty_phase():
     with pytest.raises(BenchError):
         device_peaks([("m", "n", ["nowhere", "vdd", "0", "0"])], vectors, time, PHASES)
     with pytest.raises(BenchError):
-        device_peaks([("m", "n", ["start", "vdd", "0", "0"])], vectors, time, [("late", 5.0, 6.0)])
+        device_peaks([("m", "n", ["start", "vdd", "0", "0"])], vectors, time, [("late", 5.0e-6, 6.0e-6)])
 
 
 def test_edge_delay_known_answer_and_sense():

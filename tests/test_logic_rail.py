@@ -26,9 +26,9 @@ def test_worst_per_phase_names_the_device_of_each_group(order):
     time, vectors, devices = stress_case()
     worst = worst_per_phase(devices[::order], vectors, time, PHASES)
     assert worst[("first", "ctrl")][0] == pytest.approx(1.7)
-    assert worst[("first", "ctrl")][1:3] == ("xctrl.x1.x0", "ds")
+    assert worst[("first", "ctrl")][1:3] == ("xctrl.x1.x0", "d-s")
     assert worst[("second", "ctrl")][0] == pytest.approx(1.5)
-    assert worst[("second", "ctrl")][1:3] == ("xctrl.x2.x0", "dg")
+    assert worst[("second", "ctrl")][1:3] == ("xctrl.x2.x0", "d-g")
     assert worst[("second", "rail")][0] == pytest.approx(1.9)
     assert worst[("second", "rail")][3] == pytest.approx(1.5e-6)
 
