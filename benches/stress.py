@@ -98,34 +98,6 @@ def flatten(subcircuits, top_name, top_model, top_nodes):
     return devices
 
 
-def worst_difference(devices, vectors, time, phases):
-    """Largest terminal difference of each device; returns the worst overall and per phase."""
-    zero = np.zeros_like(time)
-    worst = (-1.0, None, None, None)
-    per_phase = {name: -1.0 for name, _, _ in phases}
-    masks = [(name, (time >= start) & (time <= stop)) for name, start, stop in phases]
-    for name, model, nodes in devices:
-        waves = []
-        for node in nodes:
-            if node == "0":
-                waves.append(zero)
-            elif node in vectors:
-                waves.append(vectors[node])
-            else:
-                raise BenchError(f"node {node} of {name} was not saved")
-        for (i, a), (j, b) in itertools.combinations(enumerate(waves), 2):
-            difference = np.abs(a - b)
-            peak = int(np.argmax(difference))
-            if difference[peak] > worst[0]:
-                worst = (float(difference[peak]), name, (i, j), float(time[peak]))
-            for phase, mask in masks:
-                if mask.any():
-                    per_phase[phase] = max(per_phase[phase], float(difference[mask].max()))
-    if worst[1] is None:
-        raise BenchError("no 1.8 V device found")
-    return worst, per_phase
-
-
 def device_peaks(devices, vectors, time, phases):
     """Largest terminal difference of each device in each phase (start and stop in s), as (volts, pair, time)."""
     zero = np.zeros_like(time)
@@ -162,6 +134,12 @@ def worst_of(peaks, phase=None):
     if chosen is None:
         raise BenchError(f"no device peaks for phase {phase}")
     return chosen
+
+
+def worst_difference(devices, vectors, time, phases):
+    """Worst terminal difference over the run, as (volts, device, pair, time), and the largest in each phase."""
+    peaks = device_peaks(devices, vectors, time, [("", time[0], time[-1])] + list(phases))
+    return worst_of(peaks, ""), {phase: worst_of(peaks, phase)[0] for phase, _, _ in phases}
 
 
 def worst_by_cell(devices, vectors, time):
@@ -221,7 +199,7 @@ def main():
     vdd = vector(vectors, "vdd")
     for phase, value in per_phase.items():
         print(f"vmax_{phase}_v = {value:.4f}")
-    print(f"stress: worst device {device}, terminals {TERMINALS[pair[0]]}-{TERMINALS[pair[1]]}, "
+    print(f"stress: worst device {device}, terminals {pair}, "
           f"at {when * 1e6:.3f} us", file=sys.stderr)
     print(f"devices = {len(devices)}")
     for cell, value in worst_by_cell(devices, vectors, time).items():

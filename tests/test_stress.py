@@ -49,7 +49,7 @@ def test_worst_difference_known_answer():
     devices = [("m1", "n", ["a", "b", "0", "0"]), ("m2", "n", ["c", "b", "0", "0"])]
     (value, name, pair, when), phases = worst_difference(devices, vectors, time, PHASES)
     assert value == pytest.approx(1.9)
-    assert name == "m1" and pair == (0, 1) and when == pytest.approx(1.0)
+    assert name == "m1" and pair == "d-g" and when == pytest.approx(1.0)
     assert phases["first"] == pytest.approx(1.9)
     assert phases["second"] == pytest.approx(1.7)
 
@@ -67,7 +67,7 @@ def test_worst_difference_picks_the_same_worst_in_both_orders():
 def test_worst_difference_sign_of_a_negative_node():
     time = np.array([0.0, 1.0])
     vectors = {"a": np.array([0.0, -2.1]), "b": np.array([0.0, 0.0])}
-    (value, _, _, _), _ = worst_difference([("m", "n", ["a", "b", "0", "0"])], vectors, time, PHASES)
+    (value, _, _, _), _ = worst_difference([("m", "n", ["a", "b", "0", "0"])], vectors, time, PHASES[:1])
     assert value == pytest.approx(2.1)
 
 
