@@ -55,6 +55,9 @@ printed from its results by `scripts/results_table.py build/signoff/boost/spec`.
 The clean-clone run of commit f3dfb3c, which adds documents and the stress
 bench's figure for each cell, gave the same values in 2655 s and 273
 CPU-minutes.
+So did the clean-clone run of commit 0e3db3d, which builds every stress
+figure from one peak finder, in 3466 s and 352 CPU-minutes; that clone had no
+locked limits beside it, so its lock check was not applicable.
 The blocks are simulated as schematics, except the drawn core (drivers,
 doubler and pass device), which is simulated as its extracted layout
 (capacitance only). The rows not met or not built are listed with their
