@@ -83,6 +83,12 @@ Plan of record
      - moderate
      - Asynchronous reset is PD or not BIAS_OK.
      - ``logic`` bench power-up case; ``startup`` with PD low
+   * - 8a
+     - On a supply ramp with PD low, BIAS_OK follows VDD before the bias
+       delivers current, so READY can rise with VOUT near ground.
+     - minor
+     - None (``bias-overshoot``); PD is held high until VDD is valid.
+     - no bench
    * - 9
      - The soft-start resistor stays on VREF in PD and draws 1.2 uA.
      - serious

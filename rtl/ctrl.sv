@@ -21,7 +21,7 @@ module ctrl (
   // clock stopped at the first gate in power-down
   assign clock = CLK & ~PD;
 
-  // bias not up counts as reset, so a supply ramp with PD low starts clean
+  // bias not up counts as reset; on a supply ramp with PD low BIAS_OK can rise early, so PD is held high until VDD is valid
   assign reset_async_n = ~PD & BIAS_OK;
 
   // wake clock, stopped once RUN is set

@@ -90,8 +90,9 @@ loop around the pass device alone and holds VREG at VDD/2, which is the
 pump's own equilibrium with VOUT at VDD. REFSS follows FB meanwhile. At RUN
 the tie opens, the amplifier's input returns to FB, which equals REFSS, and
 REFSS charges from FB's level to VREF. VOUT therefore rises from VDD to
-2.50 V along the reference ramp, with no surge at RUN. While BIAS_OK is low the logic stays
-in reset, so a supply ramp with PD already low also starts cleanly.
+2.50 V along the reference ramp, with no surge at RUN. A supply ramp with PD
+already low can raise READY while VDD is still below its range and VOUT is
+near ground, so PD must be held high until VDD is valid.
 
 ### READY
 
