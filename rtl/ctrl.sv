@@ -21,7 +21,7 @@ module ctrl (
   // clock stopped at the first gate in power-down
   assign clock = CLK & ~PD;
 
-  // bias not up counts as reset; on a supply ramp with PD low BIAS_OK can rise early, so PD is held high until VDD is valid
+  // power-down or bias not up counts as reset
   assign reset_async_n = ~PD & BIAS_OK;
 
   // wake clock, stopped once RUN is set
